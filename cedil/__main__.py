@@ -1,0 +1,42 @@
+"""Command line of Cedil, run as python3 -m cedil."""
+
+import argparse
+import sys
+
+# Each command imports its own module when it runs, so that one command's
+# heavy or broken imports do not stop the others.
+
+
+def check(arguments: argparse.Namespace) -> int:
+    from cedil.spec import SpecError, load
+
+    try:
+        spec = load(arguments.spec)
+    except SpecError as error:
+        print(f"{arguments.spec}: {error}", file=sys.stderr)
+        return 2
+
+    print(
+        f"{arguments.spec}: {spec.block} on {spec.kit}, "
+        f"{spec.injection_frequency / 1e6:g} MHz in, {spec.output_frequency / 1e6:g} MHz out, "
+        f"{len(spec.injection_amplitudes)} injection amplitudes, {spec.trim_bits} trim bits"
+    )
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="cedil", description="Size analog blocks on SKY130 from a YAML specification."
+    )
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    check_parser = commands.add_parser("check", help="read and check a specification")
+    check_parser.add_argument("spec", metavar="SPEC.yaml")
+    check_parser.set_defaults(run=check)
+
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

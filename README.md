@@ -1,0 +1,55 @@
+# Cedil
+
+Cedil is a Python sizing tool that derives analog blocks on the open SKY130 kit
+from a YAML specification. The first block is wake-rx-400, a ring-based
+injection-locked frequency doubler. It takes a 200 MHz differential injection
+and gives a 400 MHz LO to a mixer, from 1.0 V supplies, with a 3-bit current
+trim. Its specification is `specs/wake-rx-400.yaml`.
+
+## Requirements
+
+The project uses the following tools, which are installed on the project's
+machines.
+
+- ngspice, xschem, Magic and netgen
+- KLayout with its Python module
+- the SKY130 kit (sky130A) under `PDK_ROOT`
+- Python 3.11 with PyYAML
+- `signoff`, the sign-off command
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that
+ends in `SIGNOFF OPEN` has failing items, and each of them is listed in
+`signoff/pending` with the reason.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up, build the block and run the
+tests.
+
+```
+make
+make test
+```
+
+The first installs Cedil with its test dependencies and writes the schematic,
+netlist and layout of wake-rx-400 under `build/wake-rx-400/`. A specification
+can be checked on its own, for example
+
+```
+python3 -m cedil check specs/wake-rx-400.yaml
+```
+
+which prints a one-line summary, or the field in error and exits with status 2.
+
+`make smoke` runs the smoke test of the built block, and `make signoff` runs the
+full sign-off of wake-rx-400.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `cedil/` | the Python package: specification reader and sizer |
+| `specs/` | block specifications in YAML |
+| `signoff/` | sign-off configuration, limits and the list of pending items |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `doc/` | design notes |
