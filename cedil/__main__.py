@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 # Each command imports its own module when it runs, so that one command's
 # heavy or broken imports do not stop the others.
@@ -24,6 +25,29 @@ def check(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def build(arguments: argparse.Namespace) -> int:
+    from cedil.build import build as build_block
+    from cedil.schematic import SchematicError
+    from cedil.spec import SpecError
+
+    try:
+        folder = build_block(Path(arguments.spec))
+    except (SpecError, SchematicError) as error:
+        print(f"{arguments.spec}: {error}", file=sys.stderr)
+        return 2
+    print(f"{folder}: sizes.json, devices.json, doubler.sch, doubler.spice")
+    return 0
+
+
+def smoke(arguments: argparse.Namespace) -> int:
+    from cedil.smoke import run
+
+    figures = run(Path(arguments.folder))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="cedil", description="Size analog blocks on SKY130 from a YAML specification."
@@ -33,6 +57,14 @@ def main(argv: list[str] | None = None) -> int:
     check_parser = commands.add_parser("check", help="read and check a specification")
     check_parser.add_argument("spec", metavar="SPEC.yaml")
     check_parser.set_defaults(run=check)
+
+    build_parser = commands.add_parser("build", help="size the block and write its schematic and netlist")
+    build_parser.add_argument("spec", metavar="SPEC.yaml")
+    build_parser.set_defaults(run=build)
+
+    smoke_parser = commands.add_parser("smoke", help="one transient of the extracted block at tt")
+    smoke_parser.add_argument("folder", metavar="BUILD_FOLDER")
+    smoke_parser.set_defaults(run=smoke)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -1,0 +1,102 @@
+"""Crossings, frequency and the lock judgement of the doubler's output."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+DRIFT_LIMIT = 0.005      # of an output period, across the window
+ANTIPHASE_LIMIT = 0.25   # of an output period
+
+
+class WaveformError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Lock:
+    locked: bool
+    reason: str
+    even_drift: float = float("nan")
+    odd_drift: float = float("nan")
+    alternation: float = float("nan")
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise WaveformError("time and value must be equal one-dimensional arrays of two points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise WaveformError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not rise strictly")
+    return time, value
+
+
+def crossings(time, value, level: float, rising: bool = True) -> np.ndarray:
+    """Interpolated times at which the waveform crosses the level."""
+    time, value = _checked(time, value)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges: np.ndarray) -> float:
+    if len(edges) < 2:
+        raise WaveformError("fewer than two crossings, no frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def judge_lock(edges, input_period: float, start: float, stop: float) -> Lock:
+    """Lock of the output crossings to twice the input frequency within [start, stop].
+
+    Every input period must hold exactly two rising crossings. The even and the odd
+    crossings are each held to the input's grid: each set may drift by at most
+    DRIFT_LIMIT of an output period across the window. Their difference, the
+    alternation that makes the fundamental spur, is reported and not judged."""
+    if stop <= start or input_period <= 0:
+        raise WaveformError("empty window or period")
+    periods = int(round((stop - start) / input_period))
+    if abs(periods * input_period - (stop - start)) > 1e-6 * input_period or periods < 2:
+        raise WaveformError("the window must hold a whole number of input periods, at least two")
+    output_period = input_period / 2
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) == 0:
+        return Lock(False, "no rising crossing in the window")
+
+    # Bins of one input period start a quarter output period before the first
+    # crossing, so that no expected crossing sits on a bin edge.
+    origin = edges[0] - output_period / 4
+    periods = int((stop - origin) // input_period)
+    edges = edges[edges < origin + periods * input_period]
+    counts = np.bincount(((edges - origin) // input_period).astype(int), minlength=periods)[:periods]
+    if len(edges) != 2 * periods or np.any(counts != 2):
+        return Lock(False, f"{len(edges)} rising crossings in {periods} input periods, "
+                           f"per period from {counts.min()} to {counts.max()}")
+
+    steps = np.arange(periods) * input_period
+    even = edges[0::2] - steps
+    odd = edges[1::2] - steps
+    even_drift = (even.max() - even.min()) / output_period
+    odd_drift = (odd.max() - odd.min()) / output_period
+    alternation = ((odd - even).mean() - output_period) / output_period
+    if even_drift > DRIFT_LIMIT or odd_drift > DRIFT_LIMIT:
+        return Lock(False, f"phase drifts by {max(even_drift, odd_drift):.4f} of an output period",
+                    even_drift, odd_drift, alternation)
+    return Lock(True, "two crossings every input period, both phases held", even_drift, odd_drift, alternation)
+
+
+def antiphase(rising_a, falling_b, output_period: float) -> bool:
+    """Each rising crossing of A lies within a quarter period of a falling crossing of B."""
+    rising_a = np.asarray(rising_a, dtype=float)
+    falling_b = np.asarray(falling_b, dtype=float)
+    if rising_a.size == 0 or falling_b.size == 0:
+        return False
+    nearest = np.abs(rising_a[:, None] - falling_b[None, :]).min(axis=1)
+    return bool(np.all(nearest <= ANTIPHASE_LIMIT * output_period))
