@@ -48,6 +48,18 @@ def smoke(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def margins(arguments: argparse.Namespace) -> int:
+    from concurrent.futures import ThreadPoolExecutor
+
+    from cedil.benches import margin
+
+    folder = Path(arguments.folder)
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(lambda corner: margin.measure(folder, *corner), margin.CORNERS))
+    print(margin.table(results))
+    return 0 if all(result.holds and result.antiphase for result in results) else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="cedil", description="Size analog blocks on SKY130 from a YAML specification."
@@ -65,6 +77,11 @@ def main(argv: list[str] | None = None) -> int:
     smoke_parser = commands.add_parser("smoke", help="one transient of the extracted block at tt")
     smoke_parser.add_argument("folder", metavar="BUILD_FOLDER")
     smoke_parser.set_defaults(run=smoke)
+
+    margins_parser = commands.add_parser("margins", help="injector margins and power-up at every corner")
+    margins_parser.add_argument("folder", metavar="BUILD_FOLDER")
+    margins_parser.add_argument("--jobs", type=int, default=2)
+    margins_parser.set_defaults(run=margins)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -9,9 +9,6 @@ from cedil.benches import margin, transient
 from cedil.build import build, load_devices
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = [("tt", "tt", 27), ("ss_cold", "ss", -20), ("ss_hot", "ss", 85), ("ff_cold", "ff", -20),
-           ("ff_hot", "ff", 85), ("sf_cold", "sf", -20), ("sf_hot", "sf", 85), ("fs_cold", "fs", -20),
-           ("fs_hot", "fs", 85)]
 
 
 @pytest.fixture(scope="session")
@@ -81,7 +78,7 @@ def test_margin_fixture_sees_the_injector_current(tmp_path, block):
 
 def test_injector_margins_and_start_up_at_every_corner(block):
     with ThreadPoolExecutor(2) as pool:
-        margins = list(pool.map(lambda corner: margin.measure(block, *corner), CORNERS))
+        margins = list(pool.map(lambda corner: margin.measure(block, *corner), margin.CORNERS))
     for result in margins:
         assert result.holds, result
         assert result.antiphase, f"{result.corner}: rings A and B not in antiphase after power-up"

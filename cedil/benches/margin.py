@@ -14,6 +14,9 @@ from cedil import ngspice
 from cedil.benches import transient
 
 MARGIN = 0.1  # volts between the driven node and the next stage's trip point
+CORNERS = (("tt", "tt", 27), ("ss_cold", "ss", -20), ("ss_hot", "ss", 85), ("ff_cold", "ff", -20),
+           ("ff_hot", "ff", 85), ("sf_cold", "sf", -20), ("sf_hot", "sf", 85), ("fs_cold", "fs", -20),
+           ("fs_hot", "fs", 85))
 
 
 @dataclass(frozen=True)
@@ -92,3 +95,12 @@ def measure(folder: Path, corner: str, process: str, temp: float) -> Margin:
     op = ngspice.run(deck, work / "fixture", expect=("b1_low", "a1_high", "trip"))
     return Margin(corner, start.vr, start.vbn, start.vbp, op.figures["b1_low"], op.figures["a1_high"],
                   op.figures["trip"], start.antiphase)
+
+
+def table(margins: list[Margin]) -> str:
+    lines = ["| Corner | VR (V) | VBN (V) | VBP (V) | trip (V) | B1 low (V) | A1 high (V) | pull-down (V) | pull-up (V) | antiphase |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for m in margins:
+        lines.append(f"| {m.corner} | {m.vr:.3f} | {m.vbn:.3f} | {m.vbp:.3f} | {m.trip:.3f} | {m.b1_low:.3f} | "
+                     f"{m.a1_high:.3f} | {m.pull_down:.3f} | {m.pull_up:.3f} | {'yes' if m.antiphase else 'no'} |")
+    return "\n".join(lines)
