@@ -60,6 +60,19 @@ def margins(arguments: argparse.Namespace) -> int:
     return 0 if all(result.holds and result.antiphase for result in results) else 1
 
 
+def layout(arguments: argparse.Namespace) -> int:
+    from cedil.layout import LayoutError
+    from cedil.layout import build as build_layout
+
+    try:
+        gds = build_layout(Path(arguments.folder))
+    except LayoutError as error:
+        print(f"{arguments.folder}: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {gds}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="cedil", description="Size analog blocks on SKY130 from a YAML specification."
@@ -82,6 +95,10 @@ def main(argv: list[str] | None = None) -> int:
     margins_parser.add_argument("folder", metavar="BUILD_FOLDER")
     margins_parser.add_argument("--jobs", type=int, default=2)
     margins_parser.set_defaults(run=margins)
+
+    layout_parser = commands.add_parser("layout", help="draw the block's GDS from its device list")
+    layout_parser.add_argument("folder", metavar="BUILD_FOLDER")
+    layout_parser.set_defaults(run=layout)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

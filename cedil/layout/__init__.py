@@ -1,0 +1,42 @@
+"""Layout of the doubler: device cells from Magic's generators, placement and routing in KLayout."""
+
+import pathlib
+
+import klayout.db as db
+
+from cedil.layout import cells, draw, magic, netlist, script
+from cedil.layout.netlist import LayoutError
+
+__all__ = ["LayoutError", "build"]
+
+
+def build(folder: pathlib.Path) -> pathlib.Path:
+    """Write layout.tcl and layout.py in folder, run both, and return the block's GDS."""
+    folder = pathlib.Path(folder).resolve()
+    circuit = netlist.load(folder / "devices.json")
+    parts = netlist.instances(circuit)
+    # dummies copy their neighbour's cell, so the device list names every cell
+    kinds = {part.cell: (part.model, part.params) for part in parts}
+
+    tcl = folder / "layout.tcl"
+    devices_gds = folder / "layout_devices.gds"
+    tcl.write_text(magic.script(kinds, devices_gds))
+    magic.run(tcl, devices_gds)
+
+    geometry = cells.read(devices_gds, {name: model for name, (model, _) in kinds.items()})
+    drawing, _, _ = draw.assemble(parts, geometry, circuit.ports)
+
+    output = folder / f"{circuit.cell}.gds"
+    program = folder / "layout.py"
+    script.write(program, drawing, devices_gds, output, circuit.cell)
+    script.run(program, output)
+    check(output, circuit.cell)
+    return output
+
+
+def check(path: pathlib.Path, top: str) -> None:
+    layout = db.Layout()
+    layout.read(str(path))
+    names = [cell.name for cell in layout.top_cells()]
+    if names != [top]:
+        raise LayoutError(f"klayout: {path.name} has top cells {names}, expected {top}")

@@ -1,0 +1,319 @@
+"""Everything the top cell draws around the device cells: pins, routing, rings, wells and labels.
+
+The rows are placed in x first, since the channel heights follow from the routing in x.
+Then the rows, the channels and the top area are stacked in y, and the shapes are drawn.
+"""
+
+from dataclasses import dataclass, field
+
+from cedil.layout import floorplan, route, rules
+from cedil.layout.netlist import GROUND, SUPPLY, LayoutError
+
+
+@dataclass
+class Drawing:
+    shapes: dict = field(default_factory=dict)     # layer: list of (left, bottom, right, top)
+    instances: list = field(default_factory=list)  # (cell, rotation, mirror, x, y)
+    labels: list = field(default_factory=list)     # (layer, text, x, y)
+
+    def box(self, layer, left, bottom, right, top):
+        left, right = sorted((int(left), int(right)))
+        bottom, top = sorted((int(bottom), int(top)))
+        if any(value % rules.GRID for value in (left, bottom, right, top)):
+            raise LayoutError(f"drawing: a box on layer {layer} at {left, bottom, right, top} is off the "
+                              f"{rules.GRID} nm grid")
+        self.shapes.setdefault(layer, []).append((left, bottom, right, top))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+    def via1(self, x, y):
+        self.centred(rules.VIA1, x, y, rules.VIA1_SIZE, rules.VIA1_SIZE)
+        self.centred(rules.MET1, x, y, *rules.VIA1_PAD)
+        self.centred(rules.MET2, x, y, *rules.VIA1_PAD)
+
+    def via2(self, x, y):
+        self.centred(rules.VIA2, x, y, rules.VIA2_SIZE, rules.VIA2_SIZE)
+        self.centred(rules.MET2, x, y, *rules.VIA2_PAD)
+
+    def via3(self, x, y):
+        self.centred(rules.VIA3, x, y, rules.VIA3_SIZE, rules.VIA3_SIZE)
+
+    def stack(self, x, y):
+        """met1 up to met4 at one point."""
+        low, high = rules.STACK_PAD_LOW, rules.STACK_PAD_HIGH
+        self.centred(rules.MET1, x, y, low, low)
+        self.centred(rules.VIA1, x, y, rules.VIA1_SIZE, rules.VIA1_SIZE)
+        self.centred(rules.MET2, x, y, low, low)
+        self.centred(rules.VIA2, x, y, rules.VIA2_SIZE, rules.VIA2_SIZE)
+        self.centred(rules.MET3, x, y, high, high)
+        self.centred(rules.VIA3, x, y, rules.VIA3_SIZE, rules.VIA3_SIZE)
+        self.centred(rules.MET4, x, y, high, high)
+
+    def ring(self, left, bottom, right, top, implant):
+        """Tap ring with contacts up to met1; the outline is the outer edge of the tap."""
+        width = rules.RING_WIDTH
+        sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
+                 (left, bottom, left + width, top), (right - width, bottom, right, top)]
+        grow = rules.IMPLANT_OVERLAP
+        for side in sides:
+            for layer in (rules.TAP, rules.LI, rules.MET1):
+                self.box(layer, *side)
+        self.box(implant, left - grow, bottom - grow, right + grow, bottom + width + grow)
+        self.box(implant, left - grow, top - width - grow, right + grow, top + grow)
+        self.box(implant, left - grow, bottom - grow, left + width + grow, top + grow)
+        self.box(implant, right - width - grow, bottom - grow, right + grow, top + grow)
+
+        pitch, half = rules.CONTACT_PITCH, width // 2
+        points = []
+        for y in (bottom + half, top - half):
+            points += [(x, y) for x in range(left + half, right - half + 1, pitch)]
+        for x in (left + half, right - half):
+            points += [(x, y) for y in range(bottom + half + pitch, top - half - pitch + 1, pitch)]
+        for x, y in points:
+            self.centred(rules.LICON, x, y, rules.LICON_SIZE, rules.LICON_SIZE)
+            self.centred(rules.MCON, x, y, rules.MCON_SIZE, rules.MCON_SIZE)
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int
+    channel: str
+
+
+def fet_columns(items: list, channel: str) -> dict:
+    """x of the met2 columns of each net in a row, before the row has its y."""
+    columns = {}
+    for item in items:
+        if item.instance.dummy:
+            continue
+        rail = GROUND if channel == "N" else SUPPLY
+        for side in ("left", "right"):
+            net = item.instance.nets[side]
+            if net != rail:
+                columns.setdefault(net, []).append(item.box(getattr(item.cell, side)).center().x)
+        columns.setdefault(item.instance.nets["gate"], []).append(item.gate_column())
+    return columns
+
+
+def draw_fets(drawing: Drawing, items: list, channel: str, rail_y: int) -> list:
+    """Straps to the rail, gate jogs and via1 up to met2; returns the pins for the columns."""
+    rail = GROUND if channel == "N" else SUPPLY
+    upward = channel == "N"   # the nfet channel lies above its row
+    low, high = rules.GATE_JOG_LOW, rules.GATE_JOG_HIGH
+    pins = []
+    for item in items:
+        drawing.instances.append((item.cell.name, *trans_tuple(item)))
+        nets = item.instance.nets
+        strips = {side: item.box(getattr(item.cell, side)) for side in ("left", "right")}
+        gate = item.box(item.cell.gate)
+
+        for side, strip in strips.items():
+            x = strip.center().x
+            if nets[side] == rail:
+                end = strip.bottom + rules.STRAP_OVERLAP if upward else strip.top - rules.STRAP_OVERLAP
+                drawing.box(rules.MET1, strip.left, rail_y, strip.right, end)
+            else:
+                y = strip.top - rules.STRIP_VIA_INSET if upward else strip.bottom + rules.STRIP_VIA_INSET
+                drawing.via1(x, y)
+                pins.append(Pin(nets[side], x, y, channel))
+
+        if item.instance.dummy:
+            left = min(strip.left for strip in strips.values())
+            right = max(strip.right for strip in strips.values())
+            if upward:
+                drawing.box(rules.MET1, left, strips["left"].top - rules.DUMMY_STRAP, right, gate.top)
+            else:
+                drawing.box(rules.MET1, left, gate.bottom, right, strips["left"].bottom + rules.DUMMY_STRAP)
+            continue
+
+        x = item.gate_column()
+        half = rules.VIA1_PAD[0] // 2
+        if upward:
+            bottom, top = gate.bottom + low, gate.bottom + high
+        else:
+            bottom, top = gate.top - high, gate.top - low
+        drawing.box(rules.MET1, min(x - half, gate.left), bottom, max(x + half, gate.right), top)
+        drawing.via1(x, (bottom + top) // 2)
+        pins.append(Pin(nets["gate"], x, (bottom + top) // 2, channel))
+    return pins
+
+
+def trans_tuple(item) -> tuple:
+    trans = item.trans()
+    return trans.angle, trans.is_mirror(), trans.disp.x, trans.disp.y
+
+
+def route_in_x(plan: floorplan.Floorplan) -> route.RoutePlan:
+    """Columns of the rows and met4 verticals of the top area, then the tracks they need."""
+    cap_strips = [(item.instance.nets["bottom"], item.box(item.cell.bottom).center().x) for item in plan.caps]
+    floorplan.spread_resistors(plan, [x for _, x in cap_strips])
+    resistor_ends = [(net, end.x) for item in plan.resistors
+                     for net, end in zip(resistor_nets(item), floorplan.resistor_ends(item))]
+    plates = []
+    for item in plan.caps:
+        plate = item.box(item.cell.top)
+        plates.append((item.instance.nets["top"], plate.left + rules.PLATE_INSET, plate.right - rules.PLATE_INSET))
+    fixed = [x for _, x in cap_strips + resistor_ends]
+    columns = {"N": fet_columns(plan.nfets, "N"), "P": fet_columns(plan.pfets, "P")}
+    return route.plan(columns, cap_strips + resistor_ends, fixed, plates)
+
+
+def resistor_nets(item) -> tuple:
+    return item.instance.nets["p"], item.instance.nets["m"]
+
+
+@dataclass
+class Stack:
+    """Heights of the rows, channels, rings and top area, from the bottom of the substrate ring."""
+
+    channel_base: dict
+    ntap: tuple = ()
+    nwell: tuple = ()
+    ring_top: int = 0
+
+    def track(self, routing: route.RoutePlan, channel: str, net: str) -> int:
+        return self.channel_base[channel] + rules.TRACK_PITCH // 2 + routing.levels[channel][net] * rules.TRACK_PITCH
+
+
+def stack(plan: floorplan.Floorplan, routing: route.RoutePlan) -> Stack:
+    """Give every placed item its y, bottom up."""
+    pitch = rules.TRACK_PITCH
+    aligned = rules.RING_WIDTH + rules.DIFF_TO_RING + max(
+        item.cell.gate.top - item.cell.diff.bottom for item in plan.nfets)
+    for item in plan.nfets:
+        item.y = aligned - item.cell.gate.top
+    jog_top = max(item.y + item.cell.gate.bottom + rules.GATE_JOG_HIGH for item in plan.nfets)
+    base = {"N": jog_top + rules.CHANNEL_MARGIN}
+    base["P"] = base["N"] + routing.level_count("N") * pitch
+    result = Stack(base)
+
+    # pfet row inside its tap ring
+    ntap_bottom = base["P"] + routing.level_count("P") * pitch + rules.CHANNEL_MARGIN + rules.NWELL_OVER_TAP
+    jog_floor = ntap_bottom + rules.RING_WIDTH + rules.CHANNEL_MARGIN
+    aligned = max(jog_floor - (item.cell.gate.top - rules.GATE_JOG_HIGH) + item.cell.gate.bottom
+                  for item in plan.pfets)
+    for item in plan.pfets:
+        item.y = aligned - item.cell.gate.bottom
+    pfet_top = max(max(item.box(item.cell.diff).top + rules.IMPLANT_OVERLAP,
+                       item.box(item.cell.left).top, item.box(item.cell.right).top) for item in plan.pfets)
+    extents = [item.extent() for item in plan.pfets]
+    result.ntap = (min(low for low, _ in extents) - rules.NTAP_INSIDE - rules.RING_WIDTH, ntap_bottom,
+                   max(high for _, high in extents) + rules.NTAP_INSIDE + rules.RING_WIDTH,
+                   pfet_top + rules.DIFF_TO_RING + rules.RING_WIDTH)
+    grow = rules.NWELL_OVER_TAP
+    left, bottom, right, top = result.ntap
+    result.nwell = (left - grow, bottom - grow, right + grow, top + grow)
+
+    # resistors, then capacitors
+    cursor = result.nwell[3] + rules.RESISTOR_TO_NWELL
+    for mirror in (False, True):
+        level = cursor
+        for item in sorted((i for i in plan.resistors if i.mirror == mirror), key=lambda i: i.order):
+            item.y = 0
+            outline = item.box(item.cell.bbox)
+            item.y = level - outline.bottom
+            level += outline.height() + rules.RESISTOR_GAP
+    if plan.resistors:
+        cursor = max(item.box(item.cell.bbox).top for item in plan.resistors) + rules.RESISTOR_TO_CAP
+    for item in plan.caps:
+        item.y = 0
+        item.y = cursor - item.box(item.cell.bbox).bottom
+    top = max([item.box(item.cell.bbox).top for item in plan.caps + plan.resistors], default=cursor)
+    result.ring_top = top + rules.CAP_TO_RING + rules.RING_WIDTH
+    return result
+
+
+def draw_implants(drawing: Drawing, items: list, implant: tuple) -> None:
+    """One implant and one LVT box over a whole row, so no gaps between cells remain."""
+    for layer in (implant, rules.LVTN):
+        boxes = [item.box(item.cell.layers[layer]) for item in items if layer in item.cell.layers]
+        if not boxes:
+            raise LayoutError(f"drawing: the row of {items[0].cell.name} has no layer {layer}")
+        outline = boxes[0]
+        for box in boxes[1:]:
+            outline += box
+        drawing.box(layer, outline.left, outline.bottom, outline.right, outline.top)
+
+
+def draw_routing(drawing: Drawing, plan, routing: route.RoutePlan, heights: Stack, pins: list) -> None:
+    def track(channel, net):
+        return heights.track(routing, channel, net)
+
+    for pin in pins:
+        y = track(pin.channel, pin.net)
+        drawing.box(rules.MET2, pin.x - rules.COLUMN_WIDTH // 2, pin.y, pin.x + rules.COLUMN_WIDTH // 2, y)
+        drawing.via2(pin.x, y)
+    for channel in route.CHANNELS:
+        for net, (left, right) in routing.spans[channel].items():
+            y = track(channel, net)
+            drawing.box(rules.MET3, left, y - rules.TRACK_WIDTH // 2, right, y + rules.TRACK_WIDTH // 2)
+
+    half, end = rules.BRIDGE_WIDTH // 2, rules.BRIDGE_END
+    for net, x in routing.bridges.items():
+        low, high = track("N", net), track("P", net)
+        drawing.box(rules.MET4, x - half, low - end, x + half, high + end)
+        drawing.via3(x, low)
+        drawing.via3(x, high)
+
+    def down(net, x, start):
+        y = track("P", net)
+        drawing.box(rules.MET4, x - half, start, x + half, y - end)
+        drawing.via3(x, y)
+
+    for item in plan.resistors:
+        for net, point in zip(resistor_nets(item), floorplan.resistor_ends(item)):
+            drawing.stack(point.x, point.y)
+            down(net, point.x, point.y)
+    for item, (net, x) in zip(plan.caps, routing.flexible):
+        strip = item.box(item.cell.bottom)
+        down(item.instance.nets["bottom"], strip.center().x, strip.bottom + rules.PLATE_INSET)
+        down(net, x, item.box(item.cell.top).bottom + rules.PLATE_INSET)
+
+
+def label_ports(drawing: Drawing, ports: list, routing: route.RoutePlan, heights: Stack) -> None:
+    """Ground on the substrate ring, the supply on the n-tap ring, the rest on their tracks."""
+    for port in ports:
+        if port == GROUND:
+            drawing.labels.append((rules.MET1_LABEL, port, 0, rules.RING_WIDTH // 2))
+        elif port == SUPPLY:
+            left, _, right, top = heights.ntap
+            drawing.labels.append((rules.MET1_LABEL, port, rules.on_grid((left + right) // 2),
+                                   top - rules.RING_WIDTH // 2))
+        else:
+            channel = "P" if port in routing.spans["P"] else "N"
+            if port not in routing.spans[channel]:
+                raise LayoutError(f"drawing: port {port} has no track to carry its label")
+            left, right = routing.spans[channel][port]
+            drawing.labels.append((rules.MET3_LABEL, port, rules.on_grid((left + right) // 2),
+                                   heights.track(routing, channel, port)))
+
+
+def assemble(instances: list, cells: dict, ports: list):
+    """Place and route the block; returns the drawing, the floorplan and the routing plan."""
+    plan = floorplan.place(instances, cells)
+    routing = route_in_x(plan)
+    heights = stack(plan, routing)
+
+    drawing = Drawing()
+    pins = draw_fets(drawing, plan.nfets, "N", rules.RING_WIDTH // 2)
+    pins += draw_fets(drawing, plan.pfets, "P", heights.ntap[3] - rules.RING_WIDTH // 2)
+    draw_implants(drawing, plan.nfets, rules.NSDM)
+    draw_implants(drawing, plan.pfets, rules.PSDM)
+    drawing.box(rules.NWELL, *heights.nwell)
+    drawing.ring(*heights.ntap, rules.NSDM)
+    for item in plan.caps + plan.resistors:
+        drawing.instances.append((item.cell.name, *trans_tuple(item)))
+    draw_routing(drawing, plan, routing, heights, pins)
+
+    # substrate ring, symmetric about the centre line
+    reach = [abs(x) for box in drawing.shapes.get(rules.MET3, []) for x in (box[0], box[2])]
+    reach += [abs(heights.nwell[0]), abs(heights.nwell[2])]
+    reach += [abs(x) for item in plan.all() for x in (item.box(item.cell.bbox).left, item.box(item.cell.bbox).right)]
+    half_width = max(reach) + rules.BLOCK_MARGIN + rules.RING_WIDTH
+    drawing.ring(-half_width, 0, half_width, heights.ring_top, rules.PSDM)
+
+    label_ports(drawing, ports, routing, heights)
+    return drawing, plan, routing
