@@ -160,3 +160,73 @@ def test_build_writes_the_top_cell_from_both_scripts(tmp_path):
     labels = {shape.text.string for index in layout.layer_indexes()
               for shape in top.shapes(index).each(db.Shapes.STexts)}
     assert labels == set(circuit.PORTS)
+
+
+def test_ring_tracks_lie_nearest_their_rows_and_apart_from_their_twins(assembled):
+    _, _, plan, routing = assembled
+    ring = floorplan.ring_order([item.instance for item in plan.all()])
+    assert sorted(ring) == ["A1", "A2", "A3", "B1", "B2", "B3"]
+    for channel in route.CHANNELS:
+        levels = routing.levels[channel]
+        nearest = sorted(set(levels.values()))
+        if channel == "P":
+            nearest = nearest[::-1]
+        assert sorted(levels[net] for net in ring) == sorted(nearest[:len(ring)])
+        for one, other in itertools.combinations(ring, 2):
+            if one[1:] == other[1:]:
+                assert abs(levels[one] - levels[other]) > 1
+
+
+def test_ring_bridges_keep_the_wider_pitch(assembled):
+    _, _, plan, routing = assembled
+    ring = floorplan.ring_order([item.instance for item in plan.all()])
+    for net in ring:
+        others = [x for x in routing.verticals if x != routing.bridges[net]]
+        assert min(abs(routing.bridges[net] - x) for x in others) >= rules.BRIDGE_PITCH
+    for one, other in itertools.combinations(ring, 2):
+        assert abs(routing.bridges[one] - routing.bridges[other]) >= rules.RING_BRIDGE_PITCH
+
+
+def test_each_ring_gate_column_faces_the_drain_that_drives_it(assembled):
+    _, _, plan, _ = assembled
+    for items in (plan.nfets, plan.pfets):
+        for side in (-1, 1):
+            ordered = sorted((item for item in items if item.x * side > 0), key=lambda item: abs(item.x))
+            ring = [item.instance for item in ordered if item.instance.group == "ring"]
+            for inner, outer in itertools.pairwise(ring):
+                assert inner.nets["gate"] == outer.nets["right"]
+            assert ordered[0].instance.group == floorplan.INJECTOR_GROUP
+
+
+def test_buffers_sit_beside_their_own_ring(assembled):
+    _, _, plan, _ = assembled
+    for item in plan.nfets + plan.pfets:
+        if item.instance.group == floorplan.BUFFER_GROUP:
+            ring = [other.x for other in plan.nfets + plan.pfets
+                    if other.instance.group == "ring" and other.instance.role[:1] == item.instance.role]
+            assert all(x * item.x > 0 for x in ring)
+
+
+def test_resistors_turn_their_injector_gate_end_to_the_centre(assembled):
+    _, _, plan, _ = assembled
+    gates = {item.instance.nets["gate"] for item in plan.all() if item.instance.group == floorplan.INJECTOR_GROUP}
+    for item in plan.resistors:
+        ends = dict(zip(draw.resistor_nets(item), floorplan.resistor_ends(item)))
+        [gate] = [net for net in ends if net in gates]
+        [bias] = [net for net in ends if net != gate]
+        assert abs(ends[gate].x) < abs(ends[bias].x)
+
+
+def test_pack_gives_the_first_nets_a_level_each_and_fills_around_them():
+    spans = {"A": (0, 5000), "B": (1000, 3000), "X": (6000, 9000), "Y": (0, 400)}
+    levels = route.pack(spans, ("B", "A"))
+    assert levels["B"] == 0 and levels["A"] == 1
+    assert levels["X"] == 0
+    assert levels["Y"] == 0
+    assert route.flipped(levels) == {"B": 1, "A": 0, "X": 1, "Y": 1}
+
+
+def test_ring_order_refuses_an_even_ring():
+    parts = [netlist.Instance(f"M{net}", f"M{net}", NFET, "cell", {}, "ring", net) for net in ("A1", "A2", "B1", "B2")]
+    with pytest.raises(LayoutError, match="odd"):
+        floorplan.ring_order(parts)

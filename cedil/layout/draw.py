@@ -158,7 +158,11 @@ def route_in_x(plan: floorplan.Floorplan) -> route.RoutePlan:
         plates.append((item.instance.nets["top"], plate.left + rules.PLATE_INSET, plate.right - rules.PLATE_INSET))
     fixed = [x for _, x in cap_strips + resistor_ends]
     columns = {"N": fet_columns(plan.nfets, "N"), "P": fet_columns(plan.pfets, "P")}
-    return route.plan(columns, cap_strips + resistor_ends, fixed, plates)
+
+    # ring nets, then the ring's own supply, whose source columns are many
+    first = floorplan.ring_order([item.instance for item in plan.all()])
+    first += sorted({item.instance.nets["left"] for item in plan.pfets if item.instance.group == "ring"} - {SUPPLY})
+    return route.plan(columns, cap_strips + resistor_ends, fixed, plates, tuple(first))
 
 
 def resistor_nets(item) -> tuple:

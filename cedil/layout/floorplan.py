@@ -4,7 +4,9 @@ The nfet row sits above the bottom of the substrate ring and the pfet row above 
 one n-well, with the routing channels between them. Each row is built from the block's
 vertical centre line outwards, the left half as drawn and the right half mirrored, so
 that the two rings, the injector pairs and their capacitors and resistors come out
-mirror images. The capacitors and poly resistors sit above the pfet row.
+mirror images. From the centre out, each half holds its injector, its latches, its ring
+stages, its buffer and then any section. The capacitors and poly resistors sit above the
+pfet row.
 """
 
 from dataclasses import dataclass
@@ -16,7 +18,7 @@ from cedil.layout.netlist import MIM, NFET, PFET, POLY_RESISTOR, Instance, Layou
 
 CORE_GROUPS = ("ring", "latch")
 INJECTOR_GROUP = "injector"
-LEFT_GROUPS = ("buffer",)
+BUFFER_GROUP = "buffer"
 RIGHT_GROUPS = ("dac", "reference", "replica", "trim")
 TOP_GROUPS = ("coupling", "bias")
 
@@ -86,16 +88,18 @@ def sides(instances: list) -> dict:
                 raise LayoutError(f"placement: injector {part.device} has role {part.role!r}, not left or right")
             injector_gates[part.nets["gate"]] = part.role
 
-    found = {"core": {"left": [], "right": []}, "injector": {"left": [], "right": []},
-             "section": {"left": [], "right": []}, "top": {"left": [], "right": []}}
+    found = {key: {"left": [], "right": []} for key in ("core", "injector", "buffer", "section", "top")}
     for part in instances:
         if part.group in CORE_GROUPS:
             side = "left" if part.nets["right"] in left_nets else "right"
             found["core"][side].append(part)
         elif part.group == INJECTOR_GROUP:
             found["injector"][part.role].append(part)
-        elif part.group in LEFT_GROUPS:
-            found["section"]["left"].append(part)
+        elif part.group == BUFFER_GROUP:
+            if part.role not in ring_halves:
+                raise LayoutError(f"placement: buffer {part.device} has role {part.role!r}, "
+                                  f"not a ring half of {ring_halves}")
+            found["buffer"]["left" if part.role == ring_halves[0] else "right"].append(part)
         elif part.group in RIGHT_GROUPS:
             found["section"]["right"].append(part)
         elif part.group in TOP_GROUPS:
@@ -107,6 +111,37 @@ def sides(instances: list) -> dict:
         else:
             raise LayoutError(f"placement: {part.device} is in group {part.group!r}, which has no place")
     return found
+
+
+def core_order(parts: list) -> list:
+    """Latches by stage, then the ring stages in the order that puts each stage's gate
+    column beside the drain column of the stage driving it."""
+    latches = sorted((part for part in parts if part.group == "latch"), key=lambda part: (part.role, part.name))
+    ring = {part.nets["right"]: part for part in parts if part.group == "ring"}
+    chain = []
+    net = min(ring, default=None)
+    while net in ring and ring[net] not in chain:
+        chain.append(ring[net])
+        net = ring[net].nets["gate"]
+    if len(chain) != len(ring):
+        raise LayoutError(f"placement: the ring stages {sorted(ring)} do not form one loop")
+    return latches + chain
+
+
+def ring_order(instances: list) -> list:
+    """Ring nets in the order of their tracks, alternating halves and stepping one stage each
+    time, so that no track lies beside its antiphase twin."""
+    halves = {}
+    for part in instances:
+        if part.group == "ring":
+            halves.setdefault(part.role[:1], set()).add(part.role)
+    names = [sorted(nets) for _, nets in sorted(halves.items())]
+    if not names:
+        return []
+    stages = len(names[0])
+    if len(names) != 2 or len(names[1]) != stages or stages % 2 == 0:
+        raise LayoutError(f"placement: ring nets {names} are not two rings of the same odd length")
+    return [names[index % 2][index % stages] for index in range(2 * stages)]
 
 
 def row(halves: dict, model: str, cells: dict) -> list:
@@ -133,8 +168,12 @@ def row(halves: dict, model: str, cells: dict) -> list:
 def place(instances: list, cells: dict) -> Floorplan:
     """Place every instance in x; rows and the top area get their y in align()."""
     found = sides(instances)
-    halves = {side: found["core"][side] + found["injector"][side] + found["section"][side]
-              for side in ("left", "right")}
+    # injectors on the centre line, where both drains of a pair share a net
+    halves = {}
+    for side in ("left", "right"):
+        core = [part for model in (NFET, PFET)
+                for part in core_order([part for part in found["core"][side] if part.model == model])]
+        halves[side] = found["injector"][side] + core + found["buffer"][side] + found["section"][side]
     nfets = row(halves, NFET, cells)
     pfets = row(halves, PFET, cells)
 
@@ -151,8 +190,12 @@ def place(instances: list, cells: dict) -> Floorplan:
             item.x = cursor - outline.left if mirror else -cursor - outline.right
             cursor += outline.width() + rules.CAP_GAP
             caps.append(item)
+        # Turn each resistor so that its injector gate end faces the centre line, where the
+        # injectors sit: quarter turns one way or the other swap the two ends.
+        gates = {part.nets["gate"] for part in found["injector"][side]}
         for order, part in enumerate(p for p in found["top"][side] if p.model == POLY_RESISTOR):
-            resistors.append(Placed(part, cells[part.cell], mirror=mirror, rotation=1, order=order))
+            rotation = 3 if part.nets["m"] in gates else 1
+            resistors.append(Placed(part, cells[part.cell], mirror=mirror, rotation=rotation, order=order))
     return Floorplan(nfets, pfets, caps, resistors)
 
 

@@ -4,7 +4,8 @@ Transistor pins reach their net's track on a met2 column, and the capacitors and
 above the pfet row reach the pfet channel on met4. The nfet channel is entered only from
 below and the pfet channel only from above, so the columns of the two rows never meet.
 A net in both channels gets a met4 bridge between its two tracks, and every met4 vertical
-has an x of its own.
+has an x of its own. The ring nets take the levels nearest their rows, in an order that
+keeps each one away from its antiphase twin.
 """
 
 from dataclasses import dataclass, field
@@ -27,30 +28,40 @@ class RoutePlan:
         return 1 + max(self.levels[channel].values(), default=-1)
 
 
-def free_column(preferred: int, taken: list) -> int:
-    """Nearest x to preferred that keeps a met4 vertical pitch from every x in taken."""
+def free_column(preferred: int, taken: list, clearance: int = rules.BRIDGE_PITCH) -> int:
+    """Nearest x to preferred that keeps clearance from every x in taken."""
     step = 100
     preferred = rules.on_grid(preferred)
     for distance in range(0, 400 * rules.BRIDGE_PITCH, step):
         for x in (preferred - distance, preferred + distance):
-            if all(abs(x - other) >= rules.BRIDGE_PITCH for other in taken):
+            if all(abs(x - other) >= clearance for other in taken):
                 return x
     raise LayoutError(f"routing: no free met4 column near x = {preferred / 1000} um")
 
 
-def pack(spans: dict) -> dict:
-    """Left-edge packing of the track spans into levels, lowest level first."""
-    levels, ends = {}, []
-    for net, (left, _right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if left >= end + rules.TRACK_GAP:
+def pack(spans: dict, first: tuple = ()) -> dict:
+    """Packing of the track spans into levels, lowest level first: the nets in first take
+    a level each, in their order, and the rest go, leftmost first, onto the lowest level
+    where they keep a track gap from every span already there."""
+    levels = {net: index for index, net in enumerate(net for net in first if net in spans)}
+    taken = [[spans[net]] for net in levels]
+    rest = sorted((net for net in spans if net not in levels), key=lambda net: (spans[net][0], net))
+    for net in rest:
+        left, right = spans[net]
+        for index, others in enumerate(taken):
+            if all(left >= end + rules.TRACK_GAP or right + rules.TRACK_GAP <= start for start, end in others):
                 levels[net] = index
-                ends[index] = spans[net][1]
+                others.append(spans[net])
                 break
         else:
-            levels[net] = len(ends)
-            ends.append(spans[net][1])
+            levels[net] = len(taken)
+            taken.append([spans[net]])
     return levels
+
+
+def flipped(levels: dict) -> dict:
+    top = max(levels.values(), default=0)
+    return {net: top - level for net, level in levels.items()}
 
 
 def span(xs: list) -> tuple:
@@ -61,11 +72,18 @@ def span(xs: list) -> tuple:
     return left, right
 
 
-def plan(columns: dict, bridges_down: list, fixed: list, flexible: list) -> RoutePlan:
+def bridge_site(low: list, high: list) -> int:
+    """Middle of the x range that both tracks cover anyway, or of the gap between them."""
+    left, right = max(min(low), min(high)), min(max(low), max(high))
+    return (left + right) // 2
+
+
+def plan(columns: dict, bridges_down: list, fixed: list, flexible: list, first: tuple = ()) -> RoutePlan:
     """columns: channel -> net -> x of its met2 columns. bridges_down: (net, x) of met4
     verticals from above onto the pfet channel, at x already free. fixed: x of those
     verticals. flexible: (net, low, high) of verticals from above whose x is chosen here,
-    anywhere between low and high."""
+    anywhere between low and high. first: nets whose tracks lie nearest their rows, in
+    that order, with their bridges kept further apart."""
     result = RoutePlan()
     result.verticals = list(fixed)
     attachments = {channel: {net: list(xs) for net, xs in columns[channel].items()} for channel in CHANNELS}
@@ -80,9 +98,10 @@ def plan(columns: dict, bridges_down: list, fixed: list, flexible: list) -> Rout
         attachments["P"].setdefault(net, []).append(x)
         result.flexible.append((net, x))
 
-    for net in sorted(set(attachments["N"]) & set(attachments["P"])):
-        xs = attachments["N"][net] + attachments["P"][net]
-        x = free_column(sum(xs) // len(xs), result.verticals)
+    both = set(attachments["N"]) & set(attachments["P"])
+    for net in [net for net in first if net in both] + sorted(both - set(first)):
+        clearance = rules.RING_BRIDGE_PITCH if net in first else rules.BRIDGE_PITCH
+        x = free_column(bridge_site(attachments["N"][net], attachments["P"][net]), result.verticals, clearance)
         result.verticals.append(x)
         result.bridges[net] = x
         attachments["N"][net].append(x)
@@ -90,5 +109,8 @@ def plan(columns: dict, bridges_down: list, fixed: list, flexible: list) -> Rout
 
     for channel in CHANNELS:
         result.spans[channel] = {net: span(xs) for net, xs in attachments[channel].items()}
-        result.levels[channel] = pack(result.spans[channel])
+        result.levels[channel] = pack(result.spans[channel], first)
+
+    # the pfet channel is entered from above, so its first nets go to the top
+    result.levels["P"] = flipped(result.levels["P"])
     return result
