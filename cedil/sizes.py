@@ -71,10 +71,10 @@ def first_cut(spec: Spec) -> Sizes:
     injector_n = replica_n
     injector_p = replica_p
 
-    # reference and DAC, unit leg equal to the reference diode
+    # reference and DAC, set against the extracted ring at tt so that code 4 runs near 400 MHz
     reference = _fet(2.0, mirror_l)
-    dac_unit = reference
-    dac_base = _fet(15 * reference.w, mirror_l)
+    dac_unit = _fet(2 * reference.w, mirror_l)
+    dac_base = _fet(32 * reference.w, mirror_l)
 
     # small logic and buffers; the first buffer inverter is skewed low because the ring swings only to VR
     return Sizes(

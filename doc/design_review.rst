@@ -55,7 +55,8 @@ Findings of the plan review
      - high
      - The first extracted transient is timed (``make smoke``) and the budget
        is redone from it.
-     - ``doc/first_cut.md``, and CI's own duration on a clean clone.
+     - The first-cut report, section First timing, and CI's own duration on
+       a clean clone.
    * - 5
      - xschem writes the top level as a comment unless ``top_is_subckt`` is
        set, so LVS and every bench lose the cell.
@@ -86,8 +87,8 @@ Findings of the plan review
        fed from IREF, so its quiescent current follows a width ratio. The
        margin bench checks B1's pull-down, and A1's pull-up against the NMOS
        pair, at all nine corners.
-     - ``tests/test_circuit.py``: injector margins at every corner (at least
-       0.1 V), and a fixture with a sixteenfold PMOS pair that must fail.
+     - ``tests/test_circuit.py``: injector margins at every corner, and a
+       fixture with a sixteenfold PMOS pair that must fail.
    * - 9
      - The same centre tap leaves the NMOS pair below threshold at ss and sf,
        -20 C, so twice the PMOS pair's 2 f_in current overstates the injection
