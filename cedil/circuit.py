@@ -1,6 +1,6 @@
 """The doubler's devices and their nets, drawn once for the schematic, the layout and the benches."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from cedil.sizes import Fet, Sizes
 
@@ -20,7 +20,6 @@ class Device:
     params: dict
     group: str
     role: str = ""
-    extra: dict = field(default_factory=dict)
 
     @property
     def is_fet(self) -> bool:

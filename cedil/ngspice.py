@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from cedil import kit
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
@@ -23,8 +25,7 @@ class Run:
 
 
 def model_library() -> Path:
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    path = path / "libs.tech/combined/sky130.lib.spice"
+    path = kit.root() / "libs.tech/combined/sky130.lib.spice"
     if not path.is_file():
         raise NgspiceError(f"no model library at {path}")
     return path

@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from cedil import kit
 from cedil.circuit import MIM, NFET, PFET, POLY_RESISTOR, PORTS, Device
 
 # pin offsets of the kit's symbols, read from their B lines
@@ -31,7 +32,7 @@ class SchematicError(RuntimeError):
 
 
 def kit_symbol_dir() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/xschem"
+    return kit.root() / "libs.tech/xschem"
 
 
 def read_pin_offsets(symbol: Path) -> dict:

@@ -1,8 +1,8 @@
 """First-cut device sizes of the doubler, from fixed ratios.
 
 Every width and length of wake-rx-400 is decided here and nowhere else. The
-ratios were chosen by hand from the third probe of the plan and short ngspice
-runs at tt; the gm/ID sizer replaces this module later.
+ratios start from the plan's third probe and were set by short ngspice runs at
+tt, the DAC on the extracted layout. The gm/ID sizer replaces this module later.
 """
 
 from dataclasses import asdict, dataclass

@@ -8,7 +8,8 @@ import pytest
 
 from cedil import circuit, sizes, spec
 from cedil.layout import build, cells, draw, floorplan, netlist, route, rules
-from cedil.layout.netlist import MIM, NFET, PFET, LayoutError
+from cedil.circuit import MIM, NFET, PFET, Device
+from cedil.layout.netlist import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,7 +50,7 @@ def fake_cells(parts) -> dict:
 def assembled():
     data = listing()
     circuit_ = netlist.Circuit(data["cell"], data["ports"],
-                               [netlist.Device(d["name"], d["model"], d["pins"], d["params"], d["group"], d["role"])
+                               [Device(d["name"], d["model"], d["pins"], d["params"], d["group"], d["role"])
                                 for d in data["devices"]])
     parts = netlist.instances(circuit_)
     drawing, plan, routing = draw.assemble(parts, fake_cells(parts), circuit_.ports)
@@ -69,7 +70,7 @@ def test_unknown_model_is_refused_by_name(tmp_path):
 
 
 def test_wide_devices_split_into_equal_parallel_instances():
-    device = netlist.Device("MWIDE", PFET, {"d": "X", "g": "Y", "s": "VDDC", "b": "VDDC"},
+    device = Device("MWIDE", PFET, {"d": "X", "g": "Y", "s": "VDDC", "b": "VDDC"},
                             {"w": 24.0, "l": 0.5}, "dac")
     parts = netlist.instances(netlist.Circuit("doubler", ["X", "Y"], [device]))
     assert len(parts) == 3
@@ -78,7 +79,7 @@ def test_wide_devices_split_into_equal_parallel_instances():
 
 
 def test_length_off_the_generator_grid_is_refused():
-    device = netlist.Device("MODD", NFET, {"d": "X", "g": "Y", "s": "VSS", "b": "VSS"},
+    device = Device("MODD", NFET, {"d": "X", "g": "Y", "s": "VSS", "b": "VSS"},
                             {"w": 1.0, "l": 0.225}, "trim")
     with pytest.raises(LayoutError, match="MODD"):
         netlist.instances(netlist.Circuit("doubler", ["X", "Y"], [device]))

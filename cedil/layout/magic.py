@@ -1,9 +1,9 @@
 """The Magic script that draws each distinct device cell with the kit's own generators."""
 
-import os
 import pathlib
 import subprocess
 
+from cedil import kit
 from cedil.layout.netlist import MIM, NFET, PFET, POLY_RESISTOR, LayoutError
 
 GENERATORS = {
@@ -51,9 +51,7 @@ def script(cells: dict, gds: pathlib.Path) -> str:
 
 
 def run(tcl: pathlib.Path, gds: pathlib.Path) -> None:
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    pdk = os.environ.get("PDK", "sky130A")
-    rcfile = pathlib.Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    rcfile = kit.root() / "libs.tech" / "magic" / f"{kit.name()}.magicrc"
     if not rcfile.exists():
         raise LayoutError(f"magic: no start-up file {rcfile}")
 

@@ -5,12 +5,9 @@ import math
 import pathlib
 from dataclasses import dataclass, field
 
+from cedil.circuit import MIM, NFET, PFET, POLY_RESISTOR, Device
 from cedil.layout import rules
 
-NFET = "nfet_01v8_lvt"
-PFET = "pfet_01v8_lvt"
-MIM = "cap_mim_m3_1"
-POLY_RESISTOR = "res_high_po_0p35"
 MODELS = (NFET, PFET, MIM, POLY_RESISTOR)
 PINS = {NFET: "dgsb", PFET: "dgsb", MIM: ("c0", "c1"), POLY_RESISTOR: "pmb"}
 
@@ -20,20 +17,6 @@ SUPPLY = "VDDC"
 
 class LayoutError(Exception):
     """A step of the layout build failed or its input cannot be drawn."""
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    pins: dict
-    params: dict
-    group: str
-    role: str = ""
-
-    @property
-    def is_fet(self) -> bool:
-        return self.model in (NFET, PFET)
 
 
 @dataclass
@@ -67,12 +50,15 @@ def load(path: pathlib.Path) -> Circuit:
     except (OSError, ValueError) as error:
         raise LayoutError(f"reading {path}: {error}") from error
 
-    devices = [
-        Device(item["name"], item["model"], dict(item["pins"]), dict(item["params"]),
-               item.get("group", ""), item.get("role", ""))
-        for item in data["devices"]
-    ]
-    circuit = Circuit(data.get("cell", "doubler"), list(data["ports"]), devices)
+    try:
+        devices = [
+            Device(item["name"], item["model"], dict(item["pins"]), dict(item["params"]),
+                   item["group"], item["role"])
+            for item in data["devices"]
+        ]
+        circuit = Circuit(data["cell"], list(data["ports"]), devices)
+    except (KeyError, TypeError) as error:
+        raise LayoutError(f"{path}: device list lacks {error}") from error
     check(circuit)
     return circuit
 

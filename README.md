@@ -41,15 +41,23 @@ python3 -m cedil check specs/wake-rx-400.yaml
 
 which prints a one-line summary, or the field in error and exits with status 2.
 
-`make smoke` runs the smoke test of the built block, and `make signoff` runs the
-full sign-off of wake-rx-400.
+`make smoke` asks signoff for the extracted netlist of the built block and runs
+one 200 ns power-up transient of it at tt, and `make signoff` runs the full
+sign-off of wake-rx-400. The injector margins and the power-up of the rings at
+all nine corners are printed by
+
+```
+python3 -m cedil margins build/wake-rx-400
+```
+
+The first-cut report in `doc/` gives the figures of these runs.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| `cedil/` | the Python package: specification reader and sizer |
+| `cedil/` | the Python package: specification reader, first-cut sizes, circuit, schematic writer, layout generator and benches |
 | `specs/` | block specifications in YAML |
 | `signoff/` | sign-off configuration, limits and the list of pending items |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | design notes |
+| `doc/` | the first-cut report and the review table |

@@ -8,13 +8,13 @@ The block follows the plan. Two three-stage rings, A and B, of current-reuse inv
 
 The reference diode MREF carries IREF. The DAC is a base leg MD0 of 32 times MREF's width and three binary legs of 2, 4 and 8 times, so one code step is twice IREF while the legs are saturated. Each binary leg's gate is switched between IBIAS (the mirror's gate) and VDDC by a transmission gate and a pull-up, driven from its TRIM bit and a local inverter. No switch is in series with the current.
 
-Each output has two inverters on VDDO. The ring swings only from 0 V to VR (about 0.7 V), so the first inverter is skewed with a strong nfet and a weak pfet, which brings its trip point near the middle of the ring's swing. Without that skew the first cut gave an output duty cycle far from one half and a LOP that rose to only 0.17 V.
+Each output has two inverters on VDDO. The ring swings only from 0 V to VR, about 0.78 V at tt, so the first inverter is skewed with a strong nfet and a weak pfet, which brings its trip point near the middle of the ring's swing. In an early trial on the schematic without that skew, LOP rose to only 0.17 V.
 
 Every nfet body is VSS and every pfet body is VDDC, in one n-well. The ring and latch pfets therefore see a source-to-body voltage of VDDC less VR.
 
 ## Injector margins and power-up
 
-The margin bench (`python3 -m cedil margins build/wake-rx-400`) checks at each of the nine corners that ring B's first-stage driver pulls B1 below the next stage's trip point while the PMOS pair pushes its quiescent current into B1. It also checks that ring A's driver lifts A1 above that trip point while the NMOS pair draws its current out of A1. VR, VBN and VBP come from a power-up transient of the whole block at the lowest trim code with the injection off, which gives the lowest VR. The rings are then cut open in a fixture of the same devices. The bench requires 0.1 V of margin on both sides, and the power-up transient must leave A1 and B1 in antiphase. The table below is that command's output on the schematic netlist.
+The margin bench (`python3 -m cedil margins build/wake-rx-400`) checks at each of the nine corners that ring B's first-stage driver pulls B1 below the next stage's trip point while the PMOS pair pushes its quiescent current into B1. It also checks that ring A's driver lifts A1 above that trip point while the NMOS pair draws its current out of A1. VR, VBN and VBP come from a power-up transient of the whole block at the lowest trim code with the injection off, which gives the lowest VR. The rings are then cut open in a fixture of the same devices. Both margins must reach the bench's limit, and the power-up transient must leave A1 and B1 in antiphase. The table below is that command's output on the schematic netlist.
 
 | Corner | VR (V) | VBN (V) | VBP (V) | trip (V) | B1 low (V) | A1 high (V) | pull-down (V) | pull-up (V) | antiphase |
 |---|---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The table recounts the plan's largest items at one 200 ns run for each lock benc
 
 Two cores give 120 CPU minutes in the hour, so the lock bench cannot run on the "rc" netlist in CI at this cost even before its search runs are counted. The lock bench's issue must make it cheaper before any row or sample count is touched, for example by taking the "c" netlist for the transient benches, a longer maximum step, or shorter search runs, and must time the result again.
 
-This issue's own CI job (build, tests, smoke and the whole signoff run) took CI_MINUTES minutes of wall time on a clean clone.
+This issue's own CI job (build, tests, smoke and the whole signoff run) took 326 s of wall time on a clean clone of commit 01dd189, on a machine with eight cores and `make test` on four workers. The smoke run inside it took 202.7 CPU seconds, with the other jobs of the machine running beside it.
 
 ## Not done in this issue
 
