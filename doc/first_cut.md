@@ -76,7 +76,7 @@ The table recounts the plan's largest items at one 200 ns run for each lock benc
 
 Two cores give 120 CPU minutes in the hour, so the lock bench cannot run on the "rc" netlist in CI at this cost even before its search runs are counted. The lock bench's issue must make it cheaper before any row or sample count is touched, for example by taking the "c" netlist for the transient benches, a longer maximum step, or shorter search runs, and must time the result again.
 
-This issue's own CI job (build, tests, smoke and the whole signoff run) took 326 s of wall time on a clean clone of commit 01dd189, on a machine with eight cores and `make test` on four workers. The smoke run inside it took 202.7 CPU seconds, with the other jobs of the machine running beside it.
+This issue's own CI job (build, tests, smoke and the whole signoff run) took 326 s of wall time on a clean clone of commit 01dd189, on a machine with eight cores and `make test` on four workers. The smoke run inside it took 202.7 CPU seconds, with the other jobs of the machine running beside it. The same job on a clean clone of commit 92db086, pinned to two cores with `taskset -c 0,1`, took 331 s, and its smoke run 211.7 CPU seconds.
 
 ## Not done in this issue
 
