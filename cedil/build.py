@@ -22,8 +22,3 @@ def build(spec_path: Path, root: Path = Path("build")) -> Path:
 
     schematic.write(parts, folder)
     return folder
-
-
-def load_devices(folder: Path) -> list[circuit.Device]:
-    listing = json.loads((folder / "devices.json").read_text())
-    return [circuit.Device(**entry) for entry in listing["devices"]]

@@ -34,7 +34,7 @@ def model_library() -> Path:
 def header(process: str, temp: float) -> str:
     if process not in CORNERS:
         raise NgspiceError(f"unknown process corner {process}")
-    return f".lib {model_library()} {process}\n.temp {temp}\n.option num_threads=1\n"
+    return f".lib {model_library()} {process}\n.temp {temp}\n"
 
 
 def parse_figures(log: str) -> dict:
@@ -52,7 +52,7 @@ def run(deck: str, folder: Path, expect: tuple[str, ...] = ()) -> Run:
     Any ngspice error, and any expected figure that was not printed, fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
 
     # reap the child ourselves so that its own CPU time is known
     with open(folder / "ngspice.log", "w") as output:

@@ -6,7 +6,8 @@ import pytest
 
 from cedil import circuit, schematic
 from cedil.benches import margin, transient
-from cedil.build import build, load_devices
+from cedil.build import build
+from cedil.layout import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,7 +34,7 @@ def test_netlist_holds_exactly_the_device_list(block):
     body = [line for line in text.splitlines() if line and line[0].isalpha()]
     netlisted = {line.split()[0]: line.split()[1:] for line in body}
     expected = {}
-    for device in load_devices(block):
+    for device in netlist.load(block / "devices.json").devices:
         words = circuit.spice_line(device).split()
         expected[words[0]] = words[1:]
     assert netlisted.keys() == expected.keys()
@@ -50,7 +51,7 @@ def test_only_kit_devices_of_the_allowed_kinds(block):
             model = next(w for w in line.split() if w.startswith("sky130_fd_pr__"))
             assert model in {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
                              "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35"}, line
-    for device in load_devices(block):
+    for device in netlist.load(block / "devices.json").devices:
         if device.model == circuit.PFET:
             assert device.params["l"] >= 0.35, device.name
         if device.model == circuit.NFET:

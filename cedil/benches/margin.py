@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cedil import ngspice
+from cedil.circuit import NFET, PFET
 from cedil.benches import transient
 
 MARGIN = 0.1  # volts between the driven node and the next stage's trip point
@@ -48,12 +49,12 @@ def _fet(name, d, g, s, b, model, size):
 
 
 def fixture(sizes: dict, process: str, temp: float, vr: float, vbn: float, vbp: float) -> str:
-    n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    n, p = NFET, PFET
     ring_n, ring_p = sizes["ring_n"], sizes["ring_p"]
     lines = [
         "* injector margin fixture",
         ngspice.header(process, temp).rstrip(),
-        f"vddc vddc 0 1.0",
+        "vddc vddc 0 1.0",
         f"vr vr 0 {vr}",
         f"vbn vbn 0 {vbn}",
         f"vbp vbp 0 {vbp}",

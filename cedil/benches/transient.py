@@ -43,9 +43,7 @@ class Result:
 
 
 def deck(netlist: Path, process: str, temp: float, code: int, vinj: float, stop: float, step: float) -> str:
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP} {level})" for bit, level in
-                      enumerate(1.0 * b for b in bits))
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP} {(code >> bit) & 1})" for bit in range(3))
     probes = " ".join(f"v({name})" for name in PROBES)
     return f"""* doubler power-up transient
 {ngspice.header(process, temp)}.include {netlist.resolve()}
