@@ -6,10 +6,11 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 BLOCK := build/wake-rx-400
 SPEC := specs/wake-rx-400.yaml
 SOURCES := $(wildcard cedil/*.py cedil/*/*.py)
+GMID := build/gmid
 
 .PHONY: all setup test signoff smoke clean
 
-all: build/.setup $(BLOCK)/doubler.gds
+all: build/.setup $(BLOCK)/doubler.gds $(GMID)/sweep.json
 
 setup: build/.setup
 
@@ -23,6 +24,10 @@ $(BLOCK)/doubler.spice: $(SPEC) $(SOURCES) | build/.setup
 
 $(BLOCK)/doubler.gds: $(BLOCK)/doubler.spice $(SPEC) $(SOURCES)
 	$(PYTHON) -m cedil layout $(BLOCK)
+
+# gm/ID tables of both devices at every corner, with sweep.json written last
+$(GMID)/sweep.json: cedil/gmid.py cedil/ngspice.py | build/.setup
+	$(PYTHON) -m cedil tables $(GMID)
 
 test: build/.setup
 	$(PYTHON) -m pytest -q -n $(JOBS) tests

@@ -60,6 +60,13 @@ def margins(arguments: argparse.Namespace) -> int:
     return 0 if all(result.holds and result.antiphase for result in results) else 1
 
 
+def theory(arguments: argparse.Namespace) -> int:
+    from cedil import theory as figures
+
+    print(figures.table(figures.rows()))
+    return 0
+
+
 def layout(arguments: argparse.Namespace) -> int:
     from cedil.layout import LayoutError
     from cedil.layout import build as build_layout
@@ -70,6 +77,20 @@ def layout(arguments: argparse.Namespace) -> int:
         print(f"{arguments.folder}: {error}", file=sys.stderr)
         return 1
     print(f"wrote {gds}")
+    return 0
+
+
+def tables(arguments: argparse.Namespace) -> int:
+    from cedil import gmid
+    from cedil.ngspice import NgspiceError
+
+    try:
+        record = gmid.sweep(Path(arguments.folder), arguments.jobs)
+    except (NgspiceError, gmid.TableError) as error:
+        print(f"{arguments.folder}: {error}", file=sys.stderr)
+        return 1
+    print(f"{arguments.folder}: {len(record['runs'])} tables, {record['cpu_seconds']:.1f} CPU s "
+          f"in {record['wall_seconds']:.1f} s on {record['jobs']} jobs")
     return 0
 
 
@@ -96,9 +117,17 @@ def main(argv: list[str] | None = None) -> int:
     margins_parser.add_argument("--jobs", type=int, default=2)
     margins_parser.set_defaults(run=margins)
 
+    theory_parser = commands.add_parser("theory", help="the paper's figures beside the equation module's")
+    theory_parser.set_defaults(run=theory)
+
     layout_parser = commands.add_parser("layout", help="draw the block's GDS from its device list")
     layout_parser.add_argument("folder", metavar="BUILD_FOLDER")
     layout_parser.set_defaults(run=layout)
+
+    tables_parser = commands.add_parser("tables", help="sweep the gm/ID tables of both devices at every corner")
+    tables_parser.add_argument("folder", metavar="TABLE_FOLDER")
+    tables_parser.add_argument("--jobs", type=int, help="parallel ngspice runs, one per core by default")
+    tables_parser.set_defaults(run=tables)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

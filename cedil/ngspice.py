@@ -8,7 +8,12 @@ from pathlib import Path
 
 from cedil import kit
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# the specification's nine corners as (name, process, temperature)
+CORNERS = (("tt", "tt", 27), ("ss_cold", "ss", -20), ("ss_hot", "ss", 85), ("ff_cold", "ff", -20),
+           ("ff_hot", "ff", 85), ("sf_cold", "sf", -20), ("sf_hot", "sf", 85), ("fs_cold", "fs", -20),
+           ("fs_hot", "fs", 85))
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
 
@@ -32,7 +37,7 @@ def model_library() -> Path:
 
 
 def header(process: str, temp: float) -> str:
-    if process not in CORNERS:
+    if process not in PROCESSES:
         raise NgspiceError(f"unknown process corner {process}")
     return f".lib {model_library()} {process}\n.temp {temp}\n"
 

@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from cedil import ngspice
@@ -29,3 +32,9 @@ def test_an_unknown_process_corner_is_refused():
 
 def test_garbled_figure_lines_are_not_read():
     assert ngspice.parse_figures("alpha = 1.5e-3\nbeta = nan\ngamma = \n") == {"alpha": 1.5e-3}
+
+
+def test_corners_follow_the_specification():
+    limits = tomllib.loads((Path(__file__).parent.parent / "signoff/wake-rx-400.limits.toml").read_text())
+    expected = [(corner["name"], corner["process"], corner["temp"]) for corner in limits["corner"]]
+    assert list(ngspice.CORNERS) == expected

@@ -15,9 +15,7 @@ from cedil.circuit import NFET, PFET
 from cedil.benches import transient
 
 MARGIN = 0.1  # volts between the driven node and the next stage's trip point
-CORNERS = (("tt", "tt", 27), ("ss_cold", "ss", -20), ("ss_hot", "ss", 85), ("ff_cold", "ff", -20),
-           ("ff_hot", "ff", 85), ("sf_cold", "sf", -20), ("sf_hot", "sf", 85), ("fs_cold", "fs", -20),
-           ("fs_hot", "fs", 85))
+CORNERS = ngspice.CORNERS
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,1 @@
+"""The current-reuse ILFM paper's equations, as the sizer uses them."""

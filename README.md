@@ -14,7 +14,7 @@ machines.
 - ngspice, xschem, Magic and netgen
 - KLayout with its Python module
 - the SKY130 kit (sky130A) under `PDK_ROOT`
-- Python 3.11 with PyYAML
+- Python 3.11 with PyYAML, NumPy and SciPy
 - `signoff`, the sign-off command
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that
@@ -31,8 +31,9 @@ make
 make test
 ```
 
-The first installs Cedil with its test dependencies and writes the schematic,
-netlist and layout of wake-rx-400 under `build/wake-rx-400/`. A specification
+The first installs Cedil with its test dependencies, sweeps the gm/ID tables of
+both transistors at the nine corners into `build/gmid/`, and writes the
+schematic, netlist and layout of wake-rx-400 under `build/wake-rx-400/`. A specification
 can be checked on its own, for example
 
 ```
@@ -52,12 +53,22 @@ python3 -m cedil margins build/wake-rx-400
 
 The first-cut report in `doc/` gives the figures of these runs.
 
+The equations of the current-reuse ILFM paper that the sizer uses are checked
+against the paper's own figures by
+
+```
+python3 -m cedil theory
+```
+
+which prints the paper's figures beside the module's, as `doc/equations.md`
+describes.
+
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| `cedil/` | the Python package: specification reader, first-cut sizes, circuit, schematic writer, layout generator and benches |
+| `cedil/` | the Python package: specification reader, equations, gm/ID tables, first-cut sizes, circuit, schematic writer, layout generator and benches |
 | `specs/` | block specifications in YAML |
 | `signoff/` | sign-off configuration, limits and the list of pending items |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | the first-cut report and the review table |
+| `tests/` | pytest tests, with their own inputs in `tests/cases/`, copies of the paper's tables in `tests/fixtures/` and planted faults in `tests/faults/` |
+| `doc/` | the first-cut report, the equations, the gm/ID tables and the review table |
