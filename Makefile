@@ -19,8 +19,10 @@ build/.setup: pyproject.toml
 	mkdir -p $(@D)
 	touch $@
 
-$(BLOCK)/doubler.spice: $(SPEC) $(SOURCES) | build/.setup
+$(BLOCK)/doubler.spice: $(SPEC) $(SOURCES) $(GMID)/sweep.json | build/.setup
 	$(PYTHON) -m cedil build $(SPEC)
+
+$(BLOCK)/predicted.json: $(BLOCK)/doubler.spice
 
 $(BLOCK)/doubler.gds: $(BLOCK)/doubler.spice $(SPEC) $(SOURCES)
 	$(PYTHON) -m cedil layout $(BLOCK)

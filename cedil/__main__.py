@@ -27,15 +27,16 @@ def check(arguments: argparse.Namespace) -> int:
 
 def build(arguments: argparse.Namespace) -> int:
     from cedil.build import build as build_block
+    from cedil.gmid import TableError
     from cedil.schematic import SchematicError
     from cedil.spec import SpecError
 
     try:
         folder = build_block(Path(arguments.spec))
-    except (SpecError, SchematicError) as error:
+    except (SpecError, SchematicError, TableError) as error:
         print(f"{arguments.spec}: {error}", file=sys.stderr)
         return 2
-    print(f"{folder}: sizes.json, devices.json, doubler.sch, doubler.spice")
+    print(f"{folder}: sizes.json, predicted.json, devices.json, doubler.sch, doubler.spice")
     return 0
 
 
@@ -58,6 +59,20 @@ def margins(arguments: argparse.Namespace) -> int:
         results = list(pool.map(lambda corner: margin.measure(folder, *corner), margin.CORNERS))
     print(margin.table(results))
     return 0 if all(result.holds and result.antiphase for result in results) else 1
+
+
+def compare(arguments: argparse.Namespace) -> int:
+    from cedil.benches import compare as comparison
+    from cedil.spec import load
+
+    folder = Path(arguments.folder)
+    netlist = Path(arguments.netlist) if arguments.netlist else folder / "doubler.spice"
+    spec = load(arguments.spec)
+    rows = comparison.compare(folder, netlist, Path(arguments.runs), arguments.laid_out,
+                              spec.injection_frequency, arguments.jobs, arguments.allowance * 1e-9,
+                              arguments.resolution * 1e6)
+    print(comparison.table(rows))
+    return 0
 
 
 def theory(arguments: argparse.Namespace) -> int:
@@ -116,6 +131,18 @@ def main(argv: list[str] | None = None) -> int:
     margins_parser.add_argument("folder", metavar="BUILD_FOLDER")
     margins_parser.add_argument("--jobs", type=int, default=2)
     margins_parser.set_defaults(run=margins)
+
+    compare_parser = commands.add_parser("compare", help="the sizer's predictions beside ngspice at tt")
+    compare_parser.add_argument("folder", metavar="BUILD_FOLDER")
+    compare_parser.add_argument("--spec", default="specs/wake-rx-400.yaml")
+    compare_parser.add_argument("--netlist", help="an extracted netlist, held against the laid-out predictions")
+    compare_parser.add_argument("--laid-out", action="store_true", help="use the predictions with wiring")
+    compare_parser.add_argument("--runs", default="build/compare", help="folder for the ngspice runs")
+    compare_parser.add_argument("--jobs", type=int, default=4)
+    compare_parser.add_argument("--allowance", type=float, default=100.0,
+                                help="ns after the injection starts before the lock test's window")
+    compare_parser.add_argument("--resolution", type=float, default=0.25, help="MHz, range edges at the input")
+    compare_parser.set_defaults(run=compare)
 
     theory_parser = commands.add_parser("theory", help="the paper's figures beside the equation module's")
     theory_parser.set_defaults(run=theory)

@@ -27,11 +27,15 @@ class Device:
 
 
 def _nfet(name, d, g, s, size: Fet, group, role=""):
-    return Device(name, NFET, {"d": d, "g": g, "s": s, "b": "VSS"}, {"w": size.w, "l": size.l}, group, role)
+    return Device(name, NFET, {"d": d, "g": g, "s": s, "b": "VSS"}, _fet_params(size), group, role)
 
 
 def _pfet(name, d, g, s, size: Fet, group, role=""):
-    return Device(name, PFET, {"d": d, "g": g, "s": s, "b": "VDDC"}, {"w": size.w, "l": size.l}, group, role)
+    return Device(name, PFET, {"d": d, "g": g, "s": s, "b": "VDDC"}, _fet_params(size), group, role)
+
+
+def _fet_params(size: Fet) -> dict:
+    return {"w": size.w, "l": size.l, "m": size.m}
 
 
 def _inverter(prefix, input_net, output_net, supply, n: Fet, p: Fet, group, role=""):
@@ -66,6 +70,12 @@ def devices(sizes: Sizes) -> list[Device]:
         _pfet("MIP8", "B1", "GP8", "VDDC", sizes.injector_p, "injector", "right"),
     ]
 
+    # DC return legs, which hand back the injector pairs' DC so that neither ring is pulled off centre
+    parts += [
+        _pfet("MDCA", "A1", "IBIAS", "VDDC", sizes.return_p, "return", "A"),
+        _nfet("MDCB", "B1", "VBN", "VSS", sizes.return_n, "return", "B"),
+    ]
+
     # coupling capacitors, top plate on the gate
     side = {"w": sizes.coupling_cap_side, "l": sizes.coupling_cap_side}
     for name, gate, source in (("C5", "GN5", "INP"), ("C6", "GN6", "INN"),
@@ -90,7 +100,7 @@ def devices(sizes: Sizes) -> list[Device]:
     # DAC legs, switched at the gate
     parts.append(_pfet("MD0", "VR", "IBIAS", "VDDC", sizes.dac_base, "dac", "base"))
     for bit in range(sizes.trim_bits):
-        leg = Fet(round(sizes.dac_unit.w * 2 ** bit, 3), sizes.dac_unit.l)
+        leg = Fet(sizes.dac_unit.w, sizes.dac_unit.l, sizes.dac_unit.m * 2 ** bit)
         gate, trim, trim_bar = f"G{bit}", f"TRIM{bit}", f"TB{bit}"
         parts.append(_pfet(f"MD{bit + 1}", "VR", gate, "VDDC", leg, "dac", f"bit{bit}"))
         parts += _inverter(f"MT{bit}", trim, trim_bar, "VDDC",
@@ -101,10 +111,14 @@ def devices(sizes: Sizes) -> list[Device]:
             _pfet(f"MU{bit}", gate, trim, "VDDC", sizes.pullup, "trim", f"bit{bit}"),
         ]
 
-    # output buffers on VDDO
+    # output buffers on VDDO, the first inverter AC-coupled and biased at its own trip point
     for side_name, tap, output in (("A", "A3", "LOP"), ("B", "B3", "LON")):
-        middle = f"O{side_name}"
-        parts += _inverter(f"MBF{side_name}", tap, middle, "VDDO",
+        middle, gate = f"O{side_name}", f"X{side_name}"
+        cap = {"w": sizes.buffer_cap_side, "l": sizes.buffer_cap_side}
+        parts.append(Device(f"CB{side_name}", MIM, {"c0": gate, "c1": tap}, cap, "buffer", side_name))
+        parts.append(Device(f"RB{side_name}", POLY_RESISTOR, {"p": middle, "m": gate, "b": "VSS"},
+                            {"l": sizes.buffer_resistor_length}, "buffer", side_name))
+        parts += _inverter(f"MBF{side_name}", gate, middle, "VDDO",
                            sizes.buffer_first_n, sizes.buffer_first_p, "buffer", side_name)
         parts += _inverter(f"MBS{side_name}", middle, output, "VDDO",
                            sizes.buffer_second_n, sizes.buffer_second_p, "buffer", side_name)
@@ -114,7 +128,8 @@ def devices(sizes: Sizes) -> list[Device]:
 def spice_line(device: Device) -> str:
     if device.is_fet:
         pins = " ".join(device.pins[p] for p in "dgsb")
-        return f"X{device.name} {pins} sky130_fd_pr__{device.model} W={device.params['w']} L={device.params['l']}"
+        return (f"X{device.name} {pins} sky130_fd_pr__{device.model} W={device.params['w']} L={device.params['l']}"
+                f" m={device.params['m']}")
     if device.model == MIM:
         return (f"X{device.name} {device.pins['c0']} {device.pins['c1']} sky130_fd_pr__{device.model}"
                 f" W={device.params['w']} L={device.params['l']}")

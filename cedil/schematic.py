@@ -53,7 +53,7 @@ def read_pin_offsets(symbol: Path) -> dict:
 def _attributes(device: Device) -> str:
     p = device.params
     if device.is_fet:
-        return (f"name={device.name} L={p['l']} W={p['w']} nf=1 mult=1 "
+        return (f"name={device.name} L={p['l']} W={p['w']} nf=1 mult={p['m']} "
                 f"model={device.model} spiceprefix=X")
     if device.model == MIM:
         return f"name={device.name} W={p['w']} L={p['l']} MF=1 model={device.model} spiceprefix=X"

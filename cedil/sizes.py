@@ -1,8 +1,7 @@
-"""First-cut device sizes of the doubler, from fixed ratios.
+"""Device sizes of the doubler, and the first cut's fixed ratios.
 
-Every width and length of wake-rx-400 is decided here and nowhere else. The
-ratios start from the plan's third probe and were set by short ngspice runs at
-tt, the DAC on the extracted layout. The gm/ID sizer replaces this module later.
+The sizer (cedil/sizer.py) decides the block's sizes. The first cut's ratios are kept
+because the layout tests draw them as a second, differently shaped instance.
 """
 
 from dataclasses import asdict, dataclass
@@ -16,6 +15,7 @@ NFET_MIN_WIDTH = 0.42
 class Fet:
     w: float
     l: float
+    m: int = 1  # devices of width w in parallel
 
 
 @dataclass(frozen=True)
@@ -30,6 +30,8 @@ class Sizes:
     replica_p: Fet
     replica_feed: Fet
     replica_sink: Fet
+    return_n: Fet
+    return_p: Fet
     reference: Fet
     dac_base: Fet
     dac_unit: Fet
@@ -44,6 +46,8 @@ class Sizes:
     buffer_second_p: Fet
     coupling_cap_side: float
     bias_resistor_length: float
+    buffer_cap_side: float
+    buffer_resistor_length: float
     trim_bits: int
 
     def as_dict(self) -> dict:
@@ -88,6 +92,8 @@ def first_cut(spec: Spec) -> Sizes:
         replica_p=replica_p,
         replica_feed=reference,
         replica_sink=replica_n,
+        return_n=_fet(4 * replica_n.w, nl),
+        return_p=_fet(4 * reference.w, mirror_l),
         reference=reference,
         dac_base=dac_base,
         dac_unit=dac_unit,
@@ -97,10 +103,12 @@ def first_cut(spec: Spec) -> Sizes:
         switch_p=_fet(0.84, pl),
         pullup=_fet(0.84, pl),
         buffer_first_n=_fet(1.5, nl),
-        buffer_first_p=_fet(0.55, pl),
+        buffer_first_p=_fet(3.5, pl),
         buffer_second_n=_fet(3.0, nl),
-        buffer_second_p=_fet(6.0, pl),
+        buffer_second_p=_fet(7.0, pl),
         coupling_cap_side=10.0,
         bias_resistor_length=20.0,
+        buffer_cap_side=5.0,
+        buffer_resistor_length=20.0,
         trim_bits=spec.trim_bits,
     )

@@ -6,7 +6,6 @@ from pathlib import Path
 
 from cedil.benches import transient
 
-CODE = 4
 VINJ = 0.1
 CONFIG = "signoff/wake-rx-400.toml"
 
@@ -24,10 +23,20 @@ def extract(cell: str = "doubler") -> Path:
     return netlist
 
 
+def locking_code(folder: Path) -> int:
+    """The code that the sizer predicts for the laid-out block at tt and the smoke's amplitude."""
+    path = folder / "predicted.json"
+    try:
+        return int(json.loads(path.read_text())["laid_out"]["amplitudes"][f"{VINJ:g}"]["locking_code"])
+    except (OSError, KeyError, ValueError) as error:
+        raise SmokeError(f"{path}: no laid-out locking code at {VINJ:g} V ({error})") from error
+
+
 def run(folder: Path) -> dict:
+    code = locking_code(folder)
     netlist = extract()
-    result = transient.run(netlist, folder / "smoke", code=CODE, vinj=VINJ)
+    result = transient.run(netlist, folder / "smoke", code=code, vinj=VINJ)
     figures = {key: float(value) for key, value in result.figures().items()}
-    figures.update(code=CODE, vinj=VINJ, netlist=str(netlist), lock_reason=result.lock.reason)
+    figures.update(code=code, vinj=VINJ, netlist=str(netlist), lock_reason=result.lock.reason)
     (folder / "smoke.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures

@@ -131,7 +131,7 @@ def parse(text: str) -> Spec:
 
     # Targets
     core_current_budget = quantity("targets.core_current_budget", "A", above="0 A", at_most="10 mA")
-    locking_range = quantity("targets.locking_range", "%", above="0 %", at_most="50 %")
+    locking_range = quantity("targets.locking_range", "%", above="0 %", at_most="100 %")
 
     # The kit models pfet_01v8_lvt from 0.35 um up, so a shorter minimum cannot be simulated.
     pfet_minimum_length = quantity(

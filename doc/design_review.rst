@@ -30,8 +30,12 @@ Findings of the plan review
        out of ring A and the PMOS pair's current into ring B largely cancel.
        The trim search will run with the injection on, and every binding row
        is held at both amplitudes.
-     - The lock bench at nine corners and both amplitudes, and the sizer's
-       centre frequency against ngspice (both later issues).
+     - The sizer places the DAC against each corner's centre at both
+       amplitudes, with the injector pairs' DC and the return legs in its
+       model (the sizer report, section The DAC). ``tests/test_predictions.py``
+       holds the free-running frequency of every code and the band centre at
+       both amplitudes against ngspice. The lock bench at nine corners comes
+       with a later issue.
    * - 2
      - A lock test that held every crossing to the 2 f_in grid read a block
        with a -20.5 dBc spur as unlocked.
@@ -72,7 +76,10 @@ Findings of the plan review
      - medium
      - Only the buffer's first inverter loads the ring. The second inverter is
        sized for the LO load, which the benches place on LOP and LON.
-     - The sizer's prediction against ngspice (gm/ID sizer issue).
+     - The sizer folds the first inverter's gate, seen through the buffer's
+       coupling capacitor, into A3 and B3, and sizes the second inverter for
+       the load alone. ``tests/test_predictions.py`` holds the predicted
+       frequencies and currents against ngspice.
    * - 7
      - A quarter-width PMOS injector may still meet the -20 dBc spur row.
      - medium
@@ -94,11 +101,16 @@ Findings of the plan review
        -20 C, so twice the PMOS pair's 2 f_in current overstates the injection
        and no tolerance separates the clean sizer from the planted fault.
      - high
-     - Separate replicas keep both pairs conducting at every corner. The first
-       cut mirrors each injector one to one. The sizer will make the two pairs'
-       2 f_in currents equal at tt.
-     - The sizer's locking range against ngspice and the dual-injection fault
-       (later issues).
+     - Separate replicas keep both pairs conducting at every corner. The sizer
+       does not make the two pairs' 2 f_in currents equal: by the tables the
+       PMOS pair gives about a quarter of the NMOS pair's at the same
+       quiescent current, and matching it would break the current budget. The
+       model counts both pairs' currents, and the dual-injection factor
+       doubles their mean (the sizer report, section Injectors).
+     - The locking range at both amplitudes against ngspice in
+       ``tests/test_predictions.py``, and the fault
+       ``no-dual-injection-factor``, which that test catches. The unequal
+       pairs stay a listed deviation from this finding.
 
 Cases of the second reading
 ---------------------------
@@ -132,3 +144,91 @@ Cases of the second reading
        and must state the input noise level and the offset band of
        ``excess_db``. That rule stands in the pending row of
        ``phase_noise_tracking``.
+
+Review of the sizer's changes to the plan
+-----------------------------------------
+
+Two changes to the plan came with the sizer: DC return legs at A1 and B1, and
+an output buffer whose first inverter is AC-coupled and biased at its own trip
+point. Before they were built, a reviewer who got only the specification, the
+plan and a description of the change read them. The findings, shortened, and
+what the design does about each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 62
+
+   * - #
+     - Finding
+     - State
+   * - 1
+     - Fixed return legs cannot follow a DC rise that grows with amplitude
+       and moves with corner. A tolerance bench of the error band at six
+       corners was asked for.
+     - Partly handled. The legs return the pairs' quiescent current only, as
+       mirrors of the replicas, so they track process and temperature. The
+       rise is left, and the locking range at both amplitudes is measured on
+       the schematic at tt. The tolerance bench is not built. The lock bench
+       at nine corners comes with a later issue.
+   * - 2
+     - The rise and the legs' currents must be cycle averages over the ring's
+       own waveforms, and a test should hold them against ngspice.
+     - Partly handled. The model takes the tables at the node's mean voltage
+       and counts a share ``INJECTOR_SATURATION`` of the rise, set from the
+       NMOS pair's mean current in a run. The VDDC current, which holds the
+       legs and the pairs, is tested at two codes and both amplitudes. The
+       pairs' mean current is not tested on its own.
+   * - 3
+     - The legs' gate-drain capacitance couples A1 onto IBIAS and B1 onto VBN,
+       which may modulate the DAC and carry a fundamental into the injector
+       gates in common mode.
+     - Open. No gate filter was added, and the ripple on IBIAS, VBN and VBP
+       was not measured. The spur rows of a later issue will show its effect.
+   * - 4
+     - Start-up, and the legs acting before the rings run, need a power-up
+       bench at the slow and skewed corners.
+     - Open here. The lock bench powers up from zero with every node
+       discharged, but it was run at tt only in this issue.
+   * - 5
+     - Wider injectors raise the fundamental leakage under mismatch, and the
+       legs add their own mismatch.
+     - Open. Mismatch was not run. The 40-sample spur row stays pending.
+   * - 6
+     - The current budget at the top code must be redone branch by branch.
+     - Handled in the model. The sizer predicts the VDDC current at the
+       locking and top codes, and the test holds both against ngspice. The
+       top code draws more than the plan's 230 uA (the sizer report).
+   * - 7
+     - The DAC span must follow from the coverage rule, not from a number
+       chosen beforehand.
+     - Handled. The sizer places base and unit from the current each corner
+       needs at both amplitudes. The step is wider than the rule allows
+       (the sizer report, section The DAC).
+   * - 8
+     - The buffer's bias time constant sets the spur and the lock time, and
+       its capacitor loads the ring.
+     - Partly handled. The sizer folds the capacitor and the inverter's gate
+       in series into A3 and B3. An ngspice operating point at tt gives the
+       20 um res_high_po 20.9 kOhm, so the time constant with the 50 fF
+       capacitor is about 1 ns. Its effect on the spur is not measured.
+   * - 9
+     - A buffer biased at its trip point draws static current from VDDO,
+       most of all at ff, 85 C, and sits at mid-rail when the core stops.
+     - Open. The VDDO current was not reported per corner.
+   * - 10
+     - The buffer change may not be needed once the legs restore the swing.
+     - Kept. In probes at tt and 100 mV, with injectors at three times the
+       first cut's and ideal 20 uA return sources, the first cut's skewed
+       buffer gave duty cycles of 50% and 74% on LOP and LON, the AC-coupled
+       one 46% and 58%.
+   * - 11
+     - AC-coupled injector drains, or an amplitude-tracking return, would
+       remove the injectors' DC at every amplitude.
+     - Not taken in this issue, for time. It is the first change to try if
+       the corner benches show the rise as the cause of a failure.
+   * - 12
+     - The plan's text, budgets and area need the new parts, and the
+       quarter-width PMOS fault may now unbalance B1 rather than raise the
+       spur.
+     - The sizer report describes the parts. The plan itself is not edited
+       here. The fault comes with the lock bench.

@@ -15,8 +15,7 @@ def build(folder: pathlib.Path) -> pathlib.Path:
     folder = pathlib.Path(folder).resolve()
     circuit = netlist.load(folder / "devices.json")
     parts = netlist.instances(circuit)
-    # dummies copy their neighbour's cell, so the device list names every cell
-    kinds = {part.cell: (part.model, part.params) for part in parts}
+    kinds = netlist.kinds(parts)
 
     tcl = folder / "layout.tcl"
     devices_gds = folder / "layout_devices.gds"

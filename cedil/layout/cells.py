@@ -12,11 +12,27 @@ from cedil.layout.netlist import MIM, NFET, PFET, LayoutError
 class MosCell:
     name: str
     diff: db.Box
-    left: db.Box    # met1 strip over the left diffusion contacts
-    right: db.Box
-    gate: db.Box    # met1 over the gate contact
+    strips: list    # met1 over each column of diffusion contacts, left to right
+    gates: list     # met1 over each gate contact, left to right
+    contacts: list  # local interconnect over each gate contact
     bbox: db.Box
     layers: dict    # bounding box of each layer drawn in the cell
+
+    @property
+    def left(self) -> db.Box:
+        return self.strips[0]
+
+    @property
+    def right(self) -> db.Box:
+        return self.strips[-1]
+
+    @property
+    def gate(self) -> db.Box:
+        """Bounding box of the gate contacts' met1."""
+        box = db.Box()
+        for part in self.gates:
+            box += part
+        return box
 
 
 @dataclass
@@ -67,14 +83,17 @@ def read(path, models: dict) -> dict:
 def mos(layout, cell, name) -> MosCell:
     diffs = boxes(layout, cell, rules.DIFF)
     metal = boxes(layout, cell, rules.MET1)
-    if len(diffs) != 1 or len(metal) != 3:
-        raise LayoutError(f"device cells: {name} has {len(diffs)} diffusions and {len(metal)} met1 shapes, "
-                          "expected one finger with two strips and a gate contact")
+    if len(diffs) != 1:
+        raise LayoutError(f"device cells: {name} has {len(diffs)} diffusions, expected one")
     diff = diffs[0]
     strips = [box for box in metal if box.bottom < diff.top and box.top > diff.bottom]
     gates = [box for box in metal if box not in strips]
-    if len(strips) != 2 or len(gates) != 1:
-        raise LayoutError(f"device cells: {name} has no recognisable source, drain and gate metal")
+    contacts = [box for box in boxes(layout, cell, rules.LI) if box.bottom >= diff.top or box.top <= diff.bottom]
+    if len(strips) < 2 or len(gates) != len(strips) - 1 or len(contacts) != len(gates):
+        raise LayoutError(f"device cells: {name} has {len(strips)} met1 strips, {len(gates)} gate contacts in met1 "
+                          f"and {len(contacts)} in local interconnect, expected one strip more than gate contacts")
+    if len({(box.bottom, box.top) for box in gates}) != 1:
+        raise LayoutError(f"device cells: {name} has gate contacts on both sides of its diffusion")
     layers = {}
     for layer in (rules.NSDM, rules.PSDM, rules.LVTN, rules.NWELL):
         found = boxes(layout, cell, layer)
@@ -83,7 +102,7 @@ def mos(layout, cell, name) -> MosCell:
             for part in found:
                 box += part
             layers[layer] = box
-    return MosCell(name, diff, strips[0], strips[1], gates[0], cell.bbox(), layers)
+    return MosCell(name, diff, strips, gates, contacts, cell.bbox(), layers)
 
 
 def capacitor(layout, cell, name) -> CapCell:

@@ -6,6 +6,8 @@ Then the rows, the channels and the top area are stacked in y, and the shapes ar
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from cedil.layout import floorplan, route, rules
 from cedil.layout.netlist import GROUND, SUPPLY, LayoutError
 
@@ -87,58 +89,102 @@ def fet_columns(items: list, channel: str) -> dict:
     """x of the met2 columns of each net in a row, before the row has its y."""
     columns = {}
     for item in items:
-        if item.instance.dummy:
-            continue
-        rail = GROUND if channel == "N" else SUPPLY
-        for side in ("left", "right"):
-            net = item.instance.nets[side]
-            if net != rail:
-                columns.setdefault(net, []).append(item.box(getattr(item.cell, side)).center().x)
-        columns.setdefault(item.instance.nets["gate"], []).append(item.gate_column())
+        for net, x, _ in item.columns():
+            columns.setdefault(net, []).append(x)
     return columns
 
 
 def draw_fets(drawing: Drawing, items: list, channel: str, rail_y: int) -> list:
-    """Straps to the rail, gate jogs and via1 up to met2; returns the pins for the columns."""
-    rail = GROUND if channel == "N" else SUPPLY
+    """Straps to the rail, buses, gate jogs and via1 up to met2; returns the pins for the columns."""
     upward = channel == "N"   # the nfet channel lies above its row
-    low, high = rules.GATE_JOG_LOW, rules.GATE_JOG_HIGH
     pins = []
     for item in items:
         drawing.instances.append((item.cell.name, *trans_tuple(item)))
-        nets = item.instance.nets
-        strips = {side: item.box(getattr(item.cell, side)) for side in ("left", "right")}
+        rail = floorplan.rail_of(item.instance.model)
+        strips = [item.box(strip) for strip in item.cell.strips]
         gate = item.box(item.cell.gate)
 
-        for side, strip in strips.items():
-            x = strip.center().x
-            if nets[side] == rail:
+        for index, strip in enumerate(strips):
+            if item.strip_net(index) == rail:
                 end = strip.bottom + rules.STRAP_OVERLAP if upward else strip.top - rules.STRAP_OVERLAP
                 drawing.box(rules.MET1, strip.left, rail_y, strip.right, end)
-            else:
-                y = strip.top - rules.STRIP_VIA_INSET if upward else strip.bottom + rules.STRIP_VIA_INSET
-                drawing.via1(x, y)
-                pins.append(Pin(nets[side], x, y, channel))
 
         if item.instance.dummy:
-            left = min(strip.left for strip in strips.values())
-            right = max(strip.right for strip in strips.values())
+            left, right = strips[0].left, strips[-1].right
             if upward:
-                drawing.box(rules.MET1, left, strips["left"].top - rules.DUMMY_STRAP, right, gate.top)
+                drawing.box(rules.MET1, left, strips[0].top - rules.DUMMY_STRAP, right, gate.top)
             else:
-                drawing.box(rules.MET1, left, gate.bottom, right, strips["left"].bottom + rules.DUMMY_STRAP)
+                drawing.box(rules.MET1, left, gate.bottom, right, strips[0].bottom + rules.DUMMY_STRAP)
             continue
 
-        x = item.gate_column()
-        half = rules.VIA1_PAD[0] // 2
-        if upward:
-            bottom, top = gate.bottom + low, gate.bottom + high
-        else:
-            bottom, top = gate.top - high, gate.top - low
-        drawing.box(rules.MET1, min(x - half, gate.left), bottom, max(x + half, gate.right), top)
-        drawing.via1(x, (bottom + top) // 2)
-        pins.append(Pin(nets["gate"], x, (bottom + top) // 2, channel))
+        draw_buses(drawing, item, strips, upward)
+        for net, x, index in item.columns():
+            if index is not None:
+                pins.append(Pin(net, x, near_end(strips[index], upward), channel))
+        pins.append(draw_gate(drawing, item, upward, channel))
     return pins
+
+
+def near_end(strip: db.Box, upward: bool) -> int:
+    """y of the via1 on a strip, at its end that faces the channel."""
+    return strip.top - rules.STRIP_VIA_INSET if upward else strip.bottom + rules.STRIP_VIA_INSET
+
+
+def draw_buses(drawing: Drawing, item, strips: list, upward: bool) -> None:
+    """via1 on every strip of the channel-side net, joined in met2, and a met1 bar past the far
+    end of the diffusion for a source that is off the rail."""
+    near, far = item.buses()
+    if near is not None:
+        joined = [strip for index, strip in enumerate(strips) if item.strip_net(index) == near]
+        for strip in joined:
+            drawing.via1(strip.center().x, near_end(strip, upward))
+        if len(joined) > 1:
+            y, half = near_end(joined[0], upward), rules.VIA1_PAD[1] // 2
+            drawing.box(rules.MET2, joined[0].center().x, y - half, joined[-1].center().x, y + half)
+
+    if far is None:
+        return
+    drawing.via1(strips[0].center().x, near_end(strips[0], upward))
+    joined = [strip for index, strip in enumerate(strips) if item.strip_net(index) == far]
+    if len(joined) == 1:
+        return
+    if upward:
+        edge = min(strip.bottom for strip in strips)
+        bottom, top = edge - rules.FAR_BAR_GAP - rules.FAR_BAR_WIDTH, edge - rules.FAR_BAR_GAP
+    else:
+        edge = max(strip.top for strip in strips)
+        bottom, top = edge + rules.FAR_BAR_GAP, edge + rules.FAR_BAR_GAP + rules.FAR_BAR_WIDTH
+    drawing.box(rules.MET1, min(strip.left for strip in joined), bottom, max(strip.right for strip in joined), top)
+    for strip in joined:
+        if upward:
+            drawing.box(rules.MET1, strip.left, bottom, strip.right, strip.bottom + rules.STRAP_OVERLAP)
+        else:
+            drawing.box(rules.MET1, strip.left, strip.top - rules.STRAP_OVERLAP, strip.right, top)
+
+
+def draw_gate(drawing: Drawing, item, upward: bool, channel: str) -> Pin:
+    """Jog from the gate contacts to the gate column, and via1 up to met2."""
+    # A 0.15 um nfet's gate contacts stand closer than the poly and local interconnect spacing,
+    # so the fingers' contacts are joined in both layers as well as in met1.
+    contacts = [item.box(contact) for contact in item.cell.contacts]
+    if len(contacts) > 1:
+        left = min(contact.left for contact in contacts)
+        right = max(contact.right for contact in contacts)
+        bottom = min(contact.bottom for contact in contacts)
+        top = max(contact.top for contact in contacts)
+        drawing.box(rules.LI, left, bottom, right, top)
+        drawing.box(rules.POLY, left, bottom - rules.POLY_OVER_CONTACT, right, top + rules.POLY_OVER_CONTACT)
+
+    gate = item.box(item.cell.gate)
+    x = item.gate_column()
+    half = rules.VIA1_PAD[0] // 2
+    if upward:
+        bottom, top = gate.bottom + rules.GATE_JOG_LOW, gate.bottom + rules.GATE_JOG_HIGH
+    else:
+        bottom, top = gate.top - rules.GATE_JOG_HIGH, gate.top - rules.GATE_JOG_LOW
+    drawing.box(rules.MET1, min(x - half, gate.left), bottom, max(x + half, gate.right), top)
+    drawing.via1(x, (bottom + top) // 2)
+    return Pin(item.instance.nets["gate"], x, (bottom + top) // 2, channel)
 
 
 def trans_tuple(item) -> tuple:
@@ -152,8 +198,11 @@ def route_in_x(plan: floorplan.Floorplan) -> route.RoutePlan:
     floorplan.spread_resistors(plan, [x for _, x in cap_strips])
     resistor_ends = [(net, end.x) for item in plan.resistors
                      for net, end in zip(resistor_nets(item), floorplan.resistor_ends(item))]
+    joined = floorplan.joined_plates(plan)
     plates = []
     for item in plan.caps:
+        if item.instance.name in joined:
+            continue
         plate = item.box(item.cell.top)
         plates.append((item.instance.nets["top"], plate.left + rules.PLATE_INSET, plate.right - rules.PLATE_INSET))
     fixed = [x for _, x in cap_strips + resistor_ends]
@@ -211,15 +260,19 @@ def stack(plan: floorplan.Floorplan, routing: route.RoutePlan) -> Stack:
     left, bottom, right, top = result.ntap
     result.nwell = (left - grow, bottom - grow, right + grow, top + grow)
 
-    # resistors, then capacitors
+    # resistors in their rows, then capacitors
     cursor = result.nwell[3] + rules.RESISTOR_TO_NWELL
     for mirror in (False, True):
         level = cursor
-        for item in sorted((i for i in plan.resistors if i.mirror == mirror), key=lambda i: i.order):
-            item.y = 0
-            outline = item.box(item.cell.bbox)
-            item.y = level - outline.bottom
-            level += outline.height() + rules.RESISTOR_GAP
+        side = [item for item in plan.resistors if item.mirror == mirror]
+        for order in sorted({item.order for item in side}):
+            height = 0
+            for item in (item for item in side if item.order == order):
+                item.y = 0
+                outline = item.box(item.cell.bbox)
+                item.y = level - outline.bottom
+                height = max(height, outline.height())
+            level += height + rules.RESISTOR_GAP
     if plan.resistors:
         cursor = max(item.box(item.cell.bbox).top for item in plan.resistors) + rules.RESISTOR_TO_CAP
     for item in plan.caps:
@@ -271,10 +324,18 @@ def draw_routing(drawing: Drawing, plan, routing: route.RoutePlan, heights: Stac
         for net, point in zip(resistor_nets(item), floorplan.resistor_ends(item)):
             drawing.stack(point.x, point.y)
             down(net, point.x, point.y)
-    for item, (net, x) in zip(plan.caps, routing.flexible):
+    joined = floorplan.joined_plates(plan)
+    flexible = iter(routing.flexible)
+    for item in plan.caps:
         strip = item.box(item.cell.bottom)
         down(item.instance.nets["bottom"], strip.center().x, strip.bottom + rules.PLATE_INSET)
-        down(net, x, item.box(item.cell.top).bottom + rules.PLATE_INSET)
+        landing = item.box(item.cell.top).bottom + rules.PLATE_INSET
+        if item.instance.name in joined:
+            point = joined[item.instance.name]
+            drawing.box(rules.MET4, point.x - half, point.y, point.x + half, landing)
+        else:
+            net, x = next(flexible)
+            down(net, x, landing)
 
 
 def label_ports(drawing: Drawing, ports: list, routing: route.RoutePlan, heights: Stack) -> None:
@@ -312,12 +373,12 @@ def assemble(instances: list, cells: dict, ports: list):
         drawing.instances.append((item.cell.name, *trans_tuple(item)))
     draw_routing(drawing, plan, routing, heights, pins)
 
-    # substrate ring, symmetric about the centre line
-    reach = [abs(x) for box in drawing.shapes.get(rules.MET3, []) for x in (box[0], box[2])]
-    reach += [abs(heights.nwell[0]), abs(heights.nwell[2])]
-    reach += [abs(x) for item in plan.all() for x in (item.box(item.cell.bbox).left, item.box(item.cell.bbox).right)]
-    half_width = max(reach) + rules.BLOCK_MARGIN + rules.RING_WIDTH
-    drawing.ring(-half_width, 0, half_width, heights.ring_top, rules.PSDM)
+    # substrate ring around everything drawn
+    reach = [x for box in drawing.shapes.get(rules.MET3, []) for x in (box[0], box[2])]
+    reach += [heights.nwell[0], heights.nwell[2]]
+    reach += [x for item in plan.all() for x in (item.box(item.cell.bbox).left, item.box(item.cell.bbox).right)]
+    margin = rules.BLOCK_MARGIN + rules.RING_WIDTH
+    drawing.ring(min(reach) - margin, 0, max(reach) + margin, heights.ring_top, rules.PSDM)
 
     label_ports(drawing, ports, routing, heights)
     return drawing, plan, routing

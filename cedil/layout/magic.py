@@ -15,11 +15,15 @@ GENERATORS = {
 
 
 def generator_options(model: str, params: dict) -> str:
-    # Gate contacts face the routing channel: on top of the nfets, below the pfets.
+    # Gate contacts face the routing channel: on top of the nfets, below the pfets. min_allc 0
+    # keeps every gate contact of a short multi-finger nfet on that side, where the top cell
+    # joins them with poly and local interconnect, instead of alternating top and bottom.
+    fingers = params.get("nf", 1)
     if model == NFET:
-        return f"w {params['w']} l {params['l']} nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1"
+        return (f"w {params['w']} l {params['l']} nf {fingers} m 1 guard 0 topc 1 botc 0 full_metal 1"
+                f"{' min_allc 0' if fingers > 1 else ''}")
     if model == PFET:
-        return f"w {params['w']} l {params['l']} nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1"
+        return f"w {params['w']} l {params['l']} nf {fingers} m 1 guard 0 topc 0 botc 1 full_metal 1"
     if model == MIM:
         return f"w {params['w']} l {params['l']} nx 1 ny 1 bconnect 1 tconnect 1"
     return f"l {params['l']} nx 1 m 1 guard 0 full_metal 1"

@@ -21,7 +21,8 @@ class LayoutError(Exception):
 
 @dataclass
 class Instance:
-    """One drawn cell: a whole device, one parallel part of a wide one, or a dummy."""
+    """One drawn cell: a whole device or a dummy. A transistor's source is on its even strips,
+    counted from the left, and its drain on the odd ones."""
 
     name: str
     device: str
@@ -97,34 +98,21 @@ def cell_name(model: str, params: dict) -> str:
         return int(round(value * 1000))
 
     if model in (NFET, PFET):
-        return f"{model[:4]}_lvt_w{nm(params['w'])}_l{nm(params['l'])}"
+        fingers = params.get("nf", 1)
+        suffix = f"_f{fingers}" if fingers > 1 else ""
+        return f"{model[:4]}_lvt_w{nm(params['w'])}_l{nm(params['l'])}{suffix}"
     if model == MIM:
         return f"mim_w{nm(params['w'])}_l{nm(params['l'])}"
     return f"hpoly_l{nm(params['l'])}"
 
 
 def instances(circuit: Circuit) -> list:
-    """Wide transistors become equal parallel instances of the same length."""
+    """One instance for each device. A transistor's m copies, and the equal parts of a wide one,
+    become the fingers of that instance."""
     parts = []
     for device in circuit.devices:
         if device.is_fet:
-            count = max(1, math.ceil(device.params["w"] / rules.FINGER_WIDTH_MAX - 1e-9))
-            width = snap(device.params["w"] / count)
-            if width < 0.42:
-                raise LayoutError(f"{device.name} would be drawn {width} um wide, below the model's 0.42 um")
-            if abs(width * count - device.params["w"]) > rules.WIDTH_TOLERANCE * device.params["w"]:
-                raise LayoutError(f"{device.name} is {device.params['w']} um wide, which {count} instances on the "
-                                  f"{rules.SIZE_GRID} um grid cannot draw within {rules.WIDTH_TOLERANCE:.1%}")
-            length = snap(device.params["l"])
-            if abs(length - device.params["l"]) > 1e-6:
-                raise LayoutError(f"{device.name} has L = {device.params['l']} um, off the {rules.SIZE_GRID} um grid "
-                                  "that the generators draw")
-            params = {"w": width, "l": length}
-            nets = {"left": device.pins["s"], "right": device.pins["d"], "gate": device.pins["g"]}
-            for index in range(count):
-                name = device.name if count == 1 else f"{device.name}_{index}"
-                parts.append(Instance(name, device.name, device.model, cell_name(device.model, params),
-                                      dict(nets), device.group, device.role, params=params))
+            parts.append(transistor(device))
         elif device.model == MIM:
             params = {"w": snap(device.params["w"]), "l": snap(device.params["l"])}
             parts.append(Instance(device.name, device.name, device.model, cell_name(device.model, params),
@@ -138,7 +126,44 @@ def instances(circuit: Circuit) -> list:
     return parts
 
 
+def transistor(device: Device) -> Instance:
+    copies = device.params.get("m", 1)
+    if copies != int(copies) or copies < 1:
+        raise LayoutError(f"{device.name} has m = {copies}, not a whole number of parallel devices")
+    count = max(1, math.ceil(device.params["w"] / rules.FINGER_WIDTH_MAX - 1e-9))
+    width = snap(device.params["w"] / count)
+    if width < 0.42:
+        raise LayoutError(f"{device.name} would be drawn {width} um wide, below the model's 0.42 um")
+    if abs(width * count - device.params["w"]) > rules.WIDTH_TOLERANCE * device.params["w"]:
+        raise LayoutError(f"{device.name} is {device.params['w']} um wide, which {count} fingers on the "
+                          f"{rules.SIZE_GRID} um grid cannot draw within {rules.WIDTH_TOLERANCE:.1%}")
+    length = snap(device.params["l"])
+    if abs(length - device.params["l"]) > 1e-6:
+        raise LayoutError(f"{device.name} has L = {device.params['l']} um, off the {rules.SIZE_GRID} um grid "
+                          "that the generators draw")
+    params = {"w": width, "l": length, "nf": count * int(copies)}
+    nets = {"left": device.pins["s"], "right": device.pins["d"], "gate": device.pins["g"]}
+    return Instance(device.name, device.name, device.model, cell_name(device.model, params), nets,
+                    device.group, device.role, params=params)
+
+
+def single_finger(params: dict) -> dict:
+    return {**params, "nf": 1}
+
+
+def kinds(parts: list) -> dict:
+    """Model and parameters of every cell that the layout may use, by cell name: those of the
+    instances, and a single finger of each transistor for the dummies."""
+    found = {part.cell: (part.model, part.params) for part in parts}
+    for part in parts:
+        if part.model in (NFET, PFET):
+            params = single_finger(part.params)
+            found.setdefault(cell_name(part.model, params), (part.model, params))
+    return found
+
+
 def dummy(model: str, params: dict, name: str) -> Instance:
     rail = GROUND if model == NFET else SUPPLY
+    params = single_finger(params)
     return Instance(name, name, model, cell_name(model, params),
-                    {"left": rail, "right": rail, "gate": rail}, "dummy", dummy=True, params=dict(params))
+                    {"left": rail, "right": rail, "gate": rail}, "dummy", dummy=True, params=params)

@@ -4,6 +4,7 @@
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
+POLY = (66, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
@@ -28,7 +29,7 @@ def on_grid(value: float) -> int:
     return GRID * round(value / GRID)
 
 
-# Wider devices are drawn as equal parallel instances of at most this width.
+# Wider devices are drawn as equal fingers of at most this width.
 FINGER_WIDTH_MAX = 8.0
 # Magic's generators round lengths and widths to 0.01 um. LVS allows 1% on the total width.
 SIZE_GRID = 0.01
@@ -71,6 +72,13 @@ GATE_JOG_HIGH = 420
 STRIP_VIA_INSET = 200
 DUMMY_STRAP = 300
 STRAP_OVERLAP = 50
+
+# Fingers. The generator draws a gate contact's poly 80 nm past its local interconnect on
+# the two sides that face along the gate. A source that is not on the rail joins its strips
+# with a met1 bar past the far end of the diffusion.
+POLY_OVER_CONTACT = 80
+FAR_BAR_GAP = 180
+FAR_BAR_WIDTH = 220
 
 # Taps, rings and wells
 RING_WIDTH = 500

@@ -65,8 +65,8 @@
 
 - set: {targets.locking_range: 0 %}
   rejects: targets.locking_range
-- set: {targets.locking_range: 50 %}
-- set: {targets.locking_range: 50.1 %}
+- set: {targets.locking_range: 100 %}
+- set: {targets.locking_range: 100.1 %}
   rejects: targets.locking_range
 
 - set: {devices.pfet_minimum_length: 0.35 um}

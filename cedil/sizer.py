@@ -1,0 +1,577 @@
+"""Sizes wake-rx-400 from its specification with the gm/ID tables, and predicts its figures.
+
+The rings are sized first, against the estimated wiring of their nets. The injectors
+come from the Adler-type limit with the dual-injection factor, their currents'
+harmonics taken from the tables, and the DC return legs hand back the injector pairs'
+quiescent current. A charge model gives the rings' frequency from their current at
+every corner, and the DAC's base and unit are chosen so that the eight codes cover the
+output frequency at all nine corners.
+
+Every transistor that the model leans on is drawn as a whole number of devices of the
+tables' reference width, so that the tables' figures per micron hold for it.
+"""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from cedil import gmid
+from cedil.equations import injection
+from cedil.equations.locking import doubler_ceiling
+from cedil.ngspice import CORNERS
+from cedil.sizes import NFET_MIN_WIDTH, Fet, Sizes
+from cedil.spec import Spec, SpecError
+
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+UNIT = 2.0  # um, the tables' reference width
+
+# Wiring on each ring net, summed per net from the "rc" extraction of the layout of an
+# earlier design of the sizer (doc/sizer.md). A3 and B3 hold about 4 fF of coupling to
+# the buffer inputs.
+WIRING = {"A1": 27.1e-15, "A2": 24.9e-15, "A3": 32.0e-15, "B1": 34.5e-15, "B2": 23.2e-15, "B3": 34.2e-15}
+NO_WIRING = dict.fromkeys(WIRING, 0.0)
+
+# drain capacitance per um at VDS 0.4 V and tt, from an AC reading that tests/test_sizer.py repeats
+DRAIN_CAPACITANCE = {NFET: 0.71e-15, PFET: 0.51e-15}
+
+# Charge that the rings draw per period over the nodes' own C VR. The latches and the
+# stages conduct through each other during every edge. Set from the frequency of the
+# calibration design at tt, code 5, in doc/sizer.md.
+RING_CHARGE_FACTOR = 1.34
+
+# A ring stage's average supply current is this share of its driver's on-current at
+# VGS = VR. Set from VR of the calibration design at tt, codes 0, 5 and 7.
+RING_DRIVE = 0.6
+
+# Phase that the ring's loop gives up per unit of fractional frequency offset. Three
+# first-order stages at 60 degrees each would give 3 sqrt(3) / 4, about 1.30. The value
+# here is set from the locking range of the calibration design at 100 mV (doc/sizer.md).
+RING_PHASE_SLOPE = 0.72
+
+MIM_DENSITY = 2e-15  # F/um2 of cap_mim_m3_1
+MIRROR_LENGTH = 0.5
+RING_SHARE = 0.75  # of the wiring, the least own capacitance of a ring node
+DESIGN_MARGIN = 4 / 3  # on the specification's locking range, for the model's own error
+MOST_INJECTOR_UNITS = 12
+PMOS_SHARE = 0.5  # quiescent current of the PMOS pair over the NMOS pair's
+TOP_CODE_CURRENT = 230e-6  # A from VDDC at tt, top code, stronger amplitude (the plan's budget)
+
+# An injector's drain sits near ground for about half of each output period, where the
+# device leaves saturation and its current collapses. This share of the tables' rise of
+# the mean current and of their second harmonic is counted. It is set from the NMOS
+# pair's mean current in the calibration design at 200 mV (doc/sizer.md).
+INJECTOR_SATURATION = 0.3
+SETTLING = math.log(100)  # time constants for the phase to settle within 1% of its first error
+
+
+class SizingError(SpecError):
+    """A specification that the sizer cannot meet. The message starts with the field."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: float
+
+
+def corners() -> list[Corner]:
+    return [Corner(*corner) for corner in CORNERS]
+
+
+def fet(count: int, length: float) -> Fet:
+    return Fet(UNIT, round(length, 2), int(count))
+
+
+def width(size: Fet) -> float:
+    return size.w * size.m
+
+
+def lookup(device: str, corner: str, quantity: str, length: float, vgs: float, vds: float, tables) -> float:
+    return float(gmid.lookup(device, corner, quantity, length, vgs, vds, folder=tables))
+
+
+def diode_voltage(device: str, corner: str, length: float, current_per_um: float, tables) -> float:
+    """VGS of a diode-connected device carrying this current per micron."""
+    low, high = 0.05, 1.2
+    for _ in range(60):
+        middle = (low + high) / 2
+        if lookup(device, corner, "id", length, middle, middle, tables) < current_per_um:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def average_gate_capacitance(device: str, corner: str, length: float, swing: float, tables) -> float:
+    """Charge-averaged Cgg per micron for a gate swung from 0 to the swing, drain at mid-swing."""
+    voltages = np.linspace(0.0, swing, 9)
+    values = gmid.lookup(device, corner, "cgg", length, voltages, max(swing / 2, 0.01), folder=tables)
+    return float(np.trapezoid(values, voltages) / swing)
+
+
+@dataclass
+class RingModel:
+    """The ring's node capacitance and its current at a supply VR, at one corner."""
+
+    sizes: Sizes
+    corner: str
+    tables: object
+    wiring: dict
+
+    def node_capacitances(self, vr: float) -> dict:
+        s, corner, tables = self.sizes, self.corner, self.tables
+        gate = {
+            "ring": width(s.ring_n) * average_gate_capacitance(NFET, corner, s.ring_n.l, vr, tables)
+            + width(s.ring_p) * average_gate_capacitance(PFET, corner, s.ring_p.l, vr, tables),
+            "latch": width(s.latch_n) * average_gate_capacitance(NFET, corner, s.latch_n.l, vr, tables)
+            + width(s.latch_p) * average_gate_capacitance(PFET, corner, s.latch_p.l, vr, tables),
+        }
+        drains = (DRAIN_CAPACITANCE[NFET] * (width(s.ring_n) + width(s.latch_n))
+                  + DRAIN_CAPACITANCE[PFET] * (width(s.ring_p) + width(s.latch_p)))
+
+        # each ring node drives the next stage and one latch inverter
+        base = gate["ring"] + gate["latch"] + drains
+        injected = 2 * DRAIN_CAPACITANCE[NFET] * width(s.injector_n) + DRAIN_CAPACITANCE[PFET] * width(s.return_p)
+        injected_b = 2 * DRAIN_CAPACITANCE[PFET] * width(s.injector_p) + DRAIN_CAPACITANCE[NFET] * width(s.return_n)
+        buffer_gate = (width(s.buffer_first_n) * average_gate_capacitance(NFET, corner, s.buffer_first_n.l, 1.0, tables)
+                       + width(s.buffer_first_p) * average_gate_capacitance(PFET, corner, s.buffer_first_p.l, 1.0,
+                                                                            tables))
+        coupling = MIM_DENSITY * s.buffer_cap_side ** 2
+        tapped = coupling * buffer_gate / (coupling + buffer_gate)
+        own = {"A1": base + injected, "A2": base, "A3": base + tapped,
+               "B1": base + injected_b, "B2": base, "B3": base + tapped}
+        return {node: value + self.wiring[node] for node, value in own.items()}
+
+    def on_current(self, vr: float) -> float:
+        """Mean of the ring stage's pull-down and pull-up current at VGS = VR, VDS = VR / 2."""
+        s = self.sizes
+        pull_down = width(s.ring_n) * lookup(NFET, self.corner, "id", s.ring_n.l, vr, vr / 2, self.tables)
+        pull_up = width(s.ring_p) * lookup(PFET, self.corner, "id", s.ring_p.l, vr, vr / 2, self.tables)
+        return (pull_down + pull_up) / 2
+
+    def supply_for(self, current: float) -> float:
+        """VR at which the two rings draw this current."""
+        low, high = 0.3, 1.0
+        if 2 * RING_DRIVE * self.on_current(high) < current:
+            return high
+        for _ in range(30):
+            middle = (low + high) / 2
+            if 2 * RING_DRIVE * self.on_current(middle) < current:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def frequency(self, current: float) -> tuple[float, float]:
+        """The rings' frequency and VR when they share this current."""
+        vr = self.supply_for(current)
+        charge = RING_CHARGE_FACTOR * sum(self.node_capacitances(vr).values()) * vr
+        return current / charge, vr
+
+
+@dataclass
+class Bias:
+    """Reference, replica and mirror currents at one corner."""
+
+    reference_vsg: float
+    replica_current_n: float
+    replica_current_p: float
+    vbn: float  # VGS of the NMOS replica
+    vbp: float  # VSG of the PMOS replica
+
+
+def bias(sizes: Sizes, spec: Spec, corner: str, tables) -> Bias:
+    reference = spec.reference_current
+    vsg = diode_voltage(PFET, corner, sizes.reference.l, reference / width(sizes.reference), tables)
+    feed = reference * width(sizes.replica_feed) / width(sizes.reference)
+    vbn = diode_voltage(NFET, corner, sizes.replica_n.l, feed / width(sizes.replica_n), tables)
+    sink = feed * width(sizes.replica_sink) / width(sizes.replica_n)
+    vbp = diode_voltage(PFET, corner, sizes.replica_p.l, sink / width(sizes.replica_p), tables)
+    return Bias(vsg, feed, sink, vbn, vbp)
+
+
+def mirror_current(spec: Spec, sizes: Sizes, leg: Fet, vsd: float, bias_point: Bias, corner: str, tables) -> float:
+    """Current of a pfet leg that mirrors the reference diode, at its own VSD."""
+    per_um = lookup(PFET, corner, "id", leg.l, bias_point.reference_vsg, max(vsd, 0.01), tables)
+    diode = lookup(PFET, corner, "id", sizes.reference.l, bias_point.reference_vsg, bias_point.reference_vsg, tables)
+    return spec.reference_current / width(sizes.reference) * width(leg) * per_um / diode
+
+
+def dac_current(spec: Spec, sizes: Sizes, code: int, vr: float, bias_point: Bias, corner: str, tables) -> float:
+    legs = Fet(width(sizes.dac_base) + code * width(sizes.dac_unit), sizes.dac_base.l)
+    return mirror_current(spec, sizes, legs, spec.vddc - vr, bias_point, corner, tables)
+
+
+def pair_harmonics(device: str, corner: str, size: Fet, bias_voltage: float, amplitude: float, vds: float,
+                   tables) -> injection.Harmonics:
+    """Mean, fundamental and second harmonic of an injector pair's current, from the tables,
+    with the drain held at its node's mean voltage.
+
+    The drain in fact spends about half of each output period near ground, where the
+    device carries little, so only INJECTOR_SATURATION of the rise of the mean and of the
+    second harmonic is counted."""
+    samples = 256
+    angles = np.linspace(0, 2 * np.pi, samples, endpoint=False)
+    swing = amplitude * np.cos(angles)
+    gates = np.clip(np.concatenate([bias_voltage + swing, bias_voltage - swing]), 0.0, 1.2)
+    currents = width(size) * np.asarray(gmid.lookup(device, corner, "id", size.l, gates, vds, folder=tables))
+    spectrum = np.fft.rfft(currents[:samples] + currents[samples:]) / samples
+    resting = 2 * width(size) * float(gmid.lookup(device, corner, "id", size.l, bias_voltage, vds, folder=tables))
+    mean = resting + INJECTOR_SATURATION * (float(spectrum[0].real) - resting)
+    return injection.Harmonics(mean, INJECTOR_SATURATION * float(2 * abs(spectrum[1])),
+                               INJECTOR_SATURATION * float(2 * abs(spectrum[2])))
+
+
+@dataclass
+class Operating:
+    """The block at one corner, one code and one amplitude."""
+
+    frequency: float
+    vr: float
+    dac: float
+    core: float
+    injected_n: injection.Harmonics
+    injected_p: injection.Harmonics
+
+
+def operate(spec: Spec, sizes: Sizes, corner: str, code: int, amplitude: float, wiring: dict,
+            tables) -> Operating:
+    """Frequency, VR and VDDC current of the free-running block with the injectors' DC at this amplitude.
+
+    VR settles where the rings draw what the DAC and the DC paths give them. The rings
+    draw more as VR rises and the DAC gives less, so one crossing is found by bisection."""
+    ring = RingModel(sizes, corner, tables, wiring)
+    point = bias(sizes, spec, corner, tables)
+
+    def supply(vr):
+        node = vr / 2
+        dac = dac_current(spec, sizes, code, vr, point, corner, tables)
+        injected_n = pair_harmonics(NFET, corner, sizes.injector_n, point.vbn, amplitude, node, tables)
+        injected_p = pair_harmonics(PFET, corner, sizes.injector_p, point.vbp, amplitude, spec.vddc - node, tables)
+        returned_p = mirror_current(spec, sizes, sizes.return_p, spec.vddc - node, point, corner, tables)
+        returned_n = return_n_current(sizes, point, node, corner, tables)
+
+        # the return legs and the injector pairs move DC in and out of the rings
+        net = (returned_p - injected_n.dc) + (injected_p.dc - returned_n)
+        return dac, dac + net, injected_n, injected_p, returned_p
+
+    low, high = 0.3, spec.vddc - 0.01
+    for _ in range(30):
+        middle = (low + high) / 2
+        if 2 * RING_DRIVE * ring.on_current(middle) < supply(middle)[1]:
+            low = middle
+        else:
+            high = middle
+    vr = (low + high) / 2
+    dac, current, injected_n, injected_p, returned_p = supply(vr)
+    charge = RING_CHARGE_FACTOR * sum(ring.node_capacitances(vr).values()) * vr
+    replicas = point.replica_current_n + point.replica_current_p
+    core = spec.reference_current + replicas + dac + returned_p + injected_p.dc
+    return Operating(max(current, 0.0) / charge, vr, dac, core, injected_n, injected_p)
+
+
+def oscillation_current(sizes: Sizes, corner: str, vr: float, wiring: dict, tables) -> float:
+    """Iso, the current with which the ring's stage drives A1, its driver's mean on-current at VR."""
+    return RingModel(sizes, corner, tables, wiring).on_current(vr)
+
+
+def range_from_angle(angle: float) -> float:
+    """Locking range, as a fraction of the centre, that a phase of +-angle buys the ring.
+
+    No doubler locks over more than its ceiling, so the range stops there."""
+    return min(2 * angle / RING_PHASE_SLOPE, doubler_ceiling())
+
+
+@dataclass
+class Lock:
+    ratio: float
+    angle: float
+    range: float
+    time: float
+
+
+def lock(spec: Spec, sizes: Sizes, corner: str, amplitude: float, vr: float, operating: Operating,
+         wiring: dict, tables) -> Lock:
+    """Locking range and lock time from the Adler-type limit of the current-reuse ILFM paper."""
+    iso = oscillation_current(sizes, corner, vr, wiring, tables)
+    single = (operating.injected_n.second + operating.injected_p.second) / 2
+    gm = single / amplitude
+
+    # the NMOS pair on A1 and the PMOS pair on B1 inject into the one differential node pair
+    ratio = injection.injection_ratio(gm, amplitude, iso, injection.DUAL_INJECTION)
+    angle = injection.alpha_max(gm, amplitude, iso, injection.DUAL_INJECTION)
+    span = range_from_angle(angle)
+    half_range = math.pi * span * spec.output_frequency
+    return Lock(ratio, angle, span, SETTLING / half_range)
+
+
+def check(spec: Spec) -> None:
+    if spec.locking_range >= doubler_ceiling():
+        raise SizingError("targets.locking_range",
+                          f"{100 * spec.locking_range:g}% is not below a doubler's ceiling of "
+                          f"{100 * doubler_ceiling():.1f}%")
+
+
+def ring_sizes(spec: Spec, tables) -> tuple[Fet, Fet, Fet, Fet]:
+    """The smallest ring whose own node capacitance reaches RING_SHARE of the wiring,
+    balanced at a nominal VR."""
+    nominal = 0.75 * spec.vddc
+    n_length, p_length = 0.15, max(0.35, round(spec.pfet_minimum_length * 1e6, 2))
+    balance = (lookup(NFET, "tt", "id", n_length, nominal, nominal / 2, tables)
+               / lookup(PFET, "tt", "id", p_length, nominal, nominal / 2, tables))
+    count = 1
+    while True:
+        ring_n, ring_p = fet(count, n_length), fet(max(1, round(balance * count)), p_length)
+        own = (width(ring_n) * (average_gate_capacitance(NFET, "tt", n_length, nominal, tables)
+                                + DRAIN_CAPACITANCE[NFET])
+               + width(ring_p) * (average_gate_capacitance(PFET, "tt", p_length, nominal, tables)
+                                  + DRAIN_CAPACITANCE[PFET]))
+        if own >= RING_SHARE * min(WIRING.values()):
+            break
+        count += 1
+
+    # latches at a third of the ring, so that they hold antiphase without setting the pace
+    latch_n = Fet(round(max(NFET_MIN_WIDTH, width(ring_n) / 3), 2), n_length)
+    latch_p = Fet(round(width(ring_p) / 3, 2), p_length)
+    return ring_n, ring_p, latch_n, latch_p
+
+
+def injector_pair(spec: Spec, base: Sizes, count_n: int, tables) -> Sizes:
+    """The NMOS pair at count_n units, the PMOS pair at PMOS_SHARE of its quiescent current,
+    and the return legs that carry each pair's quiescent current.
+
+    The return legs mirror the replicas that bias the pairs, so they follow the pairs'
+    quiescent current over process and temperature."""
+    sizes = replace(base, injector_n=fet(count_n, base.replica_n.l))
+    point = bias(sizes, spec, "tt", tables)
+
+    # The PMOS pair runs at PMOS_SHARE of the NMOS pair's quiescent current. Matching its
+    # second harmonic would take several times the NMOS pair's current (doc/sizer.md).
+    injector_p = fet(max(1, round(PMOS_SHARE * count_n * base.replica_p.m / base.replica_n.m)), base.replica_p.l)
+
+    # each pair's two devices at the replica's current density
+    quiescent_n = 2 * point.replica_current_n * width(sizes.injector_n) / width(sizes.replica_n)
+    quiescent_p = 2 * point.replica_current_p * width(injector_p) / width(sizes.replica_p)
+    unit_p = spec.reference_current / width(sizes.reference) * UNIT
+    unit_n = point.replica_current_n / width(sizes.replica_n) * UNIT
+    return_p = fet(max(1, round(quiescent_n / unit_p)), sizes.reference.l)
+    return_n = fet(max(1, round(quiescent_p / unit_n)), sizes.replica_n.l)
+    return replace(sizes, injector_p=injector_p, return_p=return_p, return_n=return_n)
+
+
+def needed_width(spec: Spec, sizes: Sizes, corner: str, amplitude: float, wiring: dict, tables) -> float:
+    """DAC width in um at which the free-running centre sits at the output frequency."""
+    ring = RingModel(sizes, corner, tables, wiring)
+
+    # VR at which the rings' own drive runs them at the output frequency
+    def pace(vr):
+        return 2 * RING_DRIVE * ring.on_current(vr) / (RING_CHARGE_FACTOR * sum(ring.node_capacitances(vr).values())
+                                                       * vr)
+
+    low, high = 0.3, 1.0
+    for _ in range(30):
+        middle = (low + high) / 2
+        if pace(middle) < spec.output_frequency:
+            low = middle
+        else:
+            high = middle
+    vr = (low + high) / 2
+    current = 2 * RING_DRIVE * ring.on_current(vr)
+
+    # less what the injector pairs and the return legs put in
+    point = bias(sizes, spec, corner, tables)
+    node = vr / 2
+    injected_n = pair_harmonics(NFET, corner, sizes.injector_n, point.vbn, amplitude, node, tables)
+    injected_p = pair_harmonics(PFET, corner, sizes.injector_p, point.vbp, amplitude, spec.vddc - node, tables)
+    returned_p = mirror_current(spec, sizes, sizes.return_p, spec.vddc - node, point, corner, tables)
+    returned_n = return_n_current(sizes, point, node, corner, tables)
+    dac = current - (returned_p - injected_n.dc) - (injected_p.dc - returned_n)
+    per_um = mirror_current(spec, sizes, Fet(1.0, sizes.dac_base.l), spec.vddc - vr, point, corner, tables)
+    return dac / per_um
+
+
+def return_n_current(sizes: Sizes, point: Bias, node: float, corner: str, tables) -> float:
+    return (point.replica_current_n * width(sizes.return_n) / width(sizes.replica_n)
+            * lookup(NFET, corner, "id", sizes.return_n.l, point.vbn, node, tables)
+            / lookup(NFET, corner, "id", sizes.replica_n.l, point.vbn, point.vbn, tables))
+
+
+def buffer_sizes(spec: Spec, tables) -> tuple[Fet, Fet, Fet, Fet]:
+    """The second inverter slews the LO load in a tenth of a period, the first drives the second."""
+    vdd = spec.vddo
+    n_length, p_length = 0.15, max(0.35, round(spec.pfet_minimum_length * 1e6, 2))
+    balance = (lookup(NFET, "tt", "id", n_length, vdd, vdd / 2, tables)
+               / lookup(PFET, "tt", "id", p_length, vdd, vdd / 2, tables))
+    slew = spec.output_load * vdd * 10 * spec.output_frequency
+    count = max(1, math.ceil(slew / (UNIT * lookup(NFET, "tt", "id", n_length, vdd, vdd / 2, tables))))
+    second_n, second_p = fet(count, n_length), fet(max(1, round(balance * count)), p_length)
+
+    # a taper of about three from the second inverter's gate back to the first's
+    second_gate = (width(second_n) * average_gate_capacitance(NFET, "tt", n_length, vdd, tables)
+                   + width(second_p) * average_gate_capacitance(PFET, "tt", p_length, vdd, tables))
+    first_count = max(1, round(count * second_gate / spec.output_load / 3))
+    first_n, first_p = fet(first_count, n_length), fet(max(1, round(balance * first_count)), p_length)
+    return first_n, first_p, second_n, second_p
+
+
+@dataclass
+class Sized:
+    sizes: Sizes
+    needed_widths: dict  # DAC width in um that centres each corner and amplitude at the output frequency
+    notes: list
+
+
+def size(spec: Spec, tables=gmid.TABLES) -> Sized:
+    """Sizes the doubler for the laid-out block, its ring nets carrying WIRING each."""
+    check(spec)
+    notes = []
+    ring_n, ring_p, latch_n, latch_p = ring_sizes(spec, tables)
+    first_n, first_p, second_n, second_p = buffer_sizes(spec, tables)
+    mirror = fet(1, MIRROR_LENGTH)
+    replica_n, replica_p = fet(1, 0.15), fet(2, ring_p.l)
+    small_p = Fet(0.84, ring_p.l)
+    base = Sizes(
+        ring_n=ring_n, ring_p=ring_p, latch_n=latch_n, latch_p=latch_p,
+        injector_n=replica_n, injector_p=replica_p, replica_n=replica_n, replica_p=replica_p,
+        replica_feed=mirror, replica_sink=replica_n, return_n=replica_n, return_p=mirror,
+        reference=mirror, dac_base=fet(16, MIRROR_LENGTH), dac_unit=fet(1, MIRROR_LENGTH),
+        trim_inverter_n=Fet(NFET_MIN_WIDTH, 0.15), trim_inverter_p=small_p,
+        switch_n=Fet(NFET_MIN_WIDTH, 0.15), switch_p=small_p, pullup=small_p,
+        buffer_first_n=first_n, buffer_first_p=first_p, buffer_second_n=second_n, buffer_second_p=second_p,
+        coupling_cap_side=10.0, bias_resistor_length=20.0, buffer_cap_side=5.0, buffer_resistor_length=20.0,
+        trim_bits=spec.trim_bits)
+
+    # injectors: the fewest units that reach the target at the weaker amplitude, while the
+    # stronger one stays within the Adler-type limit and the core current within budget
+    weak, strong = min(spec.injection_amplitudes), max(spec.injection_amplitudes)
+    target = spec.locking_range * DESIGN_MARGIN
+    chosen = None
+    for count in range(1, MOST_INJECTOR_UNITS + 1):
+        trial = injector_pair(spec, base, count, tables)
+        centred = {amplitude: replace(trial, dac_base=Fet(needed_width(spec, trial, "tt", amplitude, WIRING, tables),
+                                                          MIRROR_LENGTH))
+                   for amplitude in (weak, strong)}
+        try:
+            reach = predict_lock(spec, centred[weak], "tt", weak, WIRING, tables).range
+            predict_lock(spec, centred[strong], "tt", strong, WIRING, tables)
+        except injection.InjectionTooStrong:
+            notes.append(f"{count} NMOS injector units would drive the ring past the Adler-type limit at "
+                         f"{strong:g} V, so {count - 1} are kept")
+            break
+        core = operate(spec, centred[strong], "tt", 0, strong, WIRING, tables).core
+        if core > spec.core_current_budget:
+            if chosen is None:
+                raise SizingError("targets.core_current_budget",
+                                  f"{spec.core_current_budget * 1e6:g} uA is below the {core * 1e6:.0f} uA that "
+                                  f"{spec.output_frequency / 1e6:g} MHz needs at tt and {strong:g} V")
+            notes.append(f"{count} NMOS injector units would draw {core * 1e6:.0f} uA at tt and {strong:g} V, "
+                         f"so {count - 1} are kept")
+            break
+        chosen = trial
+        if reach >= target:
+            break
+    if chosen is None:
+        raise SizingError("injection.amplitudes", f"{strong:g} V drives even the smallest injector past Iso")
+    reach = predict_lock(spec, replace(chosen, dac_base=Fet(needed_width(spec, chosen, "tt", weak, WIRING, tables),
+                                                            MIRROR_LENGTH)), "tt", weak, WIRING, tables,
+                         ).range
+    if reach < target:
+        notes.append(f"the model gives {100 * reach:.1f}% at tt and {weak:g} V, short of the "
+                     f"{100 * target:.1f}% aimed at")
+
+    # DAC: the eight codes cover every corner at both amplitudes, as far as the top code's
+    # current at tt allows
+    needed = {(corner.name, amplitude): needed_width(spec, chosen, corner.name, amplitude, WIRING, tables)
+              for corner in corners() for amplitude in spec.injection_amplitudes}
+    low, high = min(needed.values()), max(needed.values())
+    steps = 2 ** spec.trim_bits - 1
+    unit = max(1, math.ceil((high - low) / steps / UNIT))
+    span = unit * UNIT * steps
+    base_units = max(1, math.floor((low - (span - (high - low)) / 2) / UNIT))
+    sizes = replace(chosen, dac_base=fet(base_units, MIRROR_LENGTH), dac_unit=fet(unit, MIRROR_LENGTH))
+    top = operate(spec, sizes, "tt", steps, strong, WIRING, tables).core
+    if top > TOP_CODE_CURRENT:
+        notes.append(f"the top code draws {top * 1e6:.0f} uA at tt and {strong:g} V, above the plan's "
+                     f"{TOP_CODE_CURRENT * 1e6:.0f} uA")
+    return Sized(sizes, {f"{corner}@{amplitude:g}": value for (corner, amplitude), value in needed.items()},
+                 notes)
+
+
+def predict_lock(spec: Spec, sizes: Sizes, corner: str, amplitude: float, wiring: dict, tables,
+                 code: int = 0) -> Lock:
+    """Locking range and lock time at one code."""
+    operating = operate(spec, sizes, corner, code, amplitude, wiring, tables)
+    return lock(spec, sizes, corner, amplitude, operating.vr, operating, wiring, tables)
+
+
+# Footprint of each kind of device in um2, with its contacts and spacing, and the share
+# of the block's outline that devices fill. A transistor's m copies are drawn as fingers
+# that share their diffusion. The share is set from the layout of the sizer's first
+# design (doc/sizer.md).
+def footprint(device) -> float:
+    params = device.params
+    if device.is_fet:
+        return (params["w"] + 1.3) * (params["m"] * (params["l"] + 0.3) + 1.5)
+    if "w" in params:
+        return (params["w"] + 1.5) * (params["l"] + 1.5)
+    return (params["l"] + 2.0) * 1.5
+
+
+FILL = 0.181
+
+
+def area(sizes: Sizes) -> float:
+    from cedil.circuit import devices
+
+    return sum(footprint(device) for device in devices(sizes)) / FILL
+
+
+def closest(frequencies: list, target: float) -> int:
+    """Index of the frequency nearest the target, the lower index on a tie."""
+    if not frequencies:
+        raise ValueError("no frequencies to choose from")
+    return min(range(len(frequencies)), key=lambda index: (abs(frequencies[index] - target), index))
+
+
+def nearest_code(spec: Spec, sizes: Sizes, amplitude: float, wiring: dict, tables) -> tuple[int, list]:
+    codes = [operate(spec, sizes, "tt", code, amplitude, wiring, tables) for code in range(2 ** spec.trim_bits)]
+    return closest([point.frequency for point in codes], spec.output_frequency), codes
+
+
+def predictions(spec: Spec, sizes: Sizes, wiring: dict, tables=gmid.TABLES) -> dict:
+    """The figures at tt that the prediction tests hold against ngspice."""
+    free = [operate(spec, sizes, "tt", code, 0.0, wiring, tables) for code in range(2 ** spec.trim_bits)]
+    figures = {"free_running_mhz": [round(point.frequency / 1e6, 2) for point in free],
+               "free_running_vr": [round(point.vr, 4) for point in free],
+               "amplitudes": {}}
+    for amplitude in spec.injection_amplitudes:
+        code, points = nearest_code(spec, sizes, amplitude, wiring, tables)
+        locked = lock(spec, sizes, "tt", amplitude, points[code].vr, points[code], wiring, tables)
+        figures["amplitudes"][f"{amplitude:g}"] = {
+            "locking_code": code,
+            "centre_mhz": round(points[code].frequency / 1e6, 2),
+            "core_ua_locking": round(points[code].core * 1e6, 2),
+            "core_ua_top": round(points[-1].core * 1e6, 2),
+            "injection_ratio": round(locked.ratio, 4),
+            "lock_pct": round(100 * locked.range, 2),
+            "tlock_ns": round(locked.time * 1e9, 2),
+        }
+    return figures
+
+
+def record(spec: Spec, tables=gmid.TABLES) -> tuple[Sizes, dict]:
+    """Sizes and predicted.json's contents for a specification."""
+    sized = size(spec, tables)
+    predicted = {
+        "generator": "cedil/sizer.py, written by python3 -m cedil build",
+        "block": spec.block,
+        "corner": "tt",
+        "schematic": predictions(spec, sized.sizes, NO_WIRING, tables),
+        "laid_out": predictions(spec, sized.sizes, WIRING, tables),
+        "area_um2": round(area(sized.sizes), 1),
+        "dac_width_needed_um": {key: round(value, 2) for key, value in sized.needed_widths.items()},
+        "notes": sized.notes,
+    }
+    return sized.sizes, predicted

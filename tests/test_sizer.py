@@ -1,0 +1,109 @@
+"""The sizer's refusals and the parts of its model that a hand calculation can hold."""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from cedil import circuit, ngspice, sizer
+from cedil.sizes import Fet
+from cedil.spec import load
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+SPEC = load(ROOT / "specs/wake-rx-400.yaml")
+
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return sizer.size(SPEC).sizes
+
+
+DRAIN_DECK = """* drain capacitance of one 2 um device
+{header}vd d 0 dc {vds} ac 1
+vg g 0 dc {vgs}
+vs s 0 dc {source}
+xm d g s s sky130_fd_pr__{model} W=2 L={length} nf=1 ad='0.29*2' as='0.29*2' pd='2*(2+0.29)' ps='2*(2+0.29)'
+.control
+ac lin 1 1meg 1meg
+let drain = -imag(i(vd)) / (2 * pi * 1e6)
+print drain
+.endc
+.end
+"""
+
+
+def test_range_above_the_ceiling_is_refused():
+    with pytest.raises(sizer.SizingError, match="targets.locking_range") as error:
+        sizer.size(load(CASES / "sizer-range-above-ceiling.yaml"))
+    assert error.value.field == "targets.locking_range"
+
+
+def test_ceiling_just_past_each_side():
+    sizer.check(replace(SPEC, locking_range=0.666))
+    with pytest.raises(sizer.SizingError, match="targets.locking_range"):
+        sizer.check(replace(SPEC, locking_range=0.667))
+
+
+def test_budget_below_need_is_refused():
+    with pytest.raises(sizer.SizingError, match="targets.core_current_budget") as error:
+        sizer.size(load(CASES / "sizer-budget-below-need.yaml"))
+    assert error.value.field == "targets.core_current_budget"
+
+
+@pytest.mark.parametrize("device, model, length, vds, source", [
+    (sizer.NFET, "nfet_01v8_lvt", 0.15, 0.4, 0.0),
+    (sizer.PFET, "pfet_01v8_lvt", 0.35, 0.6, 1.0),
+])
+def test_drain_capacitance_matches_an_ac_reading(tmp_path, device, model, length, vds, source):
+    gate = source
+    run = ngspice.run(DRAIN_DECK.format(header=ngspice.header("tt", 27), vds=vds, vgs=gate, source=source,
+                                        model=model, length=length), tmp_path, expect=("drain",))
+    per_um = run.figures["drain"] / 2
+    assert per_um == pytest.approx(sizer.DRAIN_CAPACITANCE[device], rel=0.05)
+
+
+def test_closest_code_takes_the_nearest_either_way_round():
+    assert sizer.closest([390e6, 405e6, 430e6], 400e6) == 1
+    assert sizer.closest([430e6, 405e6, 390e6], 400e6) == 1
+    assert sizer.closest([395e6, 405e6], 400e6) == 0
+    assert sizer.closest([405e6, 395e6], 400e6) == 0
+    with pytest.raises(ValueError):
+        sizer.closest([], 400e6)
+
+
+def test_ring_frequency_is_charge_over_current(sizes):
+    # with VR found, the frequency is the current over the charge that the six nodes take per period
+    ring = sizer.RingModel(sizes, "tt", sizer.gmid.TABLES, sizer.WIRING)
+    frequency, vr = ring.frequency(150e-6)
+    charge = sizer.RING_CHARGE_FACTOR * sum(ring.node_capacitances(vr).values()) * vr
+    assert frequency == pytest.approx(150e-6 / charge, rel=1e-9)
+    assert 2 * sizer.RING_DRIVE * ring.on_current(vr) == pytest.approx(150e-6, rel=1e-3)
+
+    # a node of 60 fF swung to 0.8 V six times a period at 400 MHz takes about 115 uA
+    assert 6 * 60e-15 * 0.8 * 400e6 == pytest.approx(115.2e-6)
+    assert 20e-15 < min(ring.node_capacitances(vr).values()) and max(ring.node_capacitances(vr).values()) < 120e-15
+
+
+def test_range_follows_the_angle_and_stops_at_the_ceiling():
+    angle = math.asin(0.1)
+    assert sizer.range_from_angle(angle) == pytest.approx(2 * angle / sizer.RING_PHASE_SLOPE)
+    assert sizer.range_from_angle(math.pi / 2) == pytest.approx(2 / 3)
+
+
+def test_area_is_the_footprint_over_the_fill(sizes):
+    total = sum(sizer.footprint(device) for device in circuit.devices(sizes))
+    assert sizer.area(sizes) == pytest.approx(total / sizer.FILL)
+
+    # one nfet of four 2 um fingers at 0.15 um: 3.3 um by 4 x 0.45 um + 1.5 um
+    fet = circuit.Device("M", circuit.NFET, {}, {"w": 2.0, "l": 0.15, "m": 4}, "ring")
+    assert sizer.footprint(fet) == pytest.approx(10.89)
+
+
+def test_devices_that_the_model_uses_are_whole_units(sizes):
+    for name in ("ring_n", "ring_p", "injector_n", "injector_p", "replica_n", "replica_p", "return_n", "return_p",
+                 "reference", "replica_feed", "dac_base", "dac_unit"):
+        part = getattr(sizes, name)
+        assert isinstance(part, Fet) and part.w == sizer.UNIT and part.m >= 1, name

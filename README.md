@@ -32,8 +32,9 @@ make test
 ```
 
 The first installs Cedil with its test dependencies, sweeps the gm/ID tables of
-both transistors at the nine corners into `build/gmid/`, and writes the
-schematic, netlist and layout of wake-rx-400 under `build/wake-rx-400/`. A specification
+both transistors at the nine corners into `build/gmid/`, sizes wake-rx-400 from
+its specification, and writes its sizes, predicted figures, schematic, netlist
+and layout under `build/wake-rx-400/`. A specification
 can be checked on its own, for example
 
 ```
@@ -43,7 +44,8 @@ python3 -m cedil check specs/wake-rx-400.yaml
 which prints a one-line summary, or the field in error and exits with status 2.
 
 `make smoke` asks signoff for the extracted netlist of the built block and runs
-one 200 ns power-up transient of it at tt, and `make signoff` runs the full
+one 200 ns power-up transient of it at tt, at the trim code that the sizer
+predicts for the laid-out block, and `make signoff` runs the full
 sign-off of wake-rx-400. The injector margins and the power-up of the rings at
 all nine corners are printed by
 
@@ -52,6 +54,18 @@ python3 -m cedil margins build/wake-rx-400
 ```
 
 The first-cut report in `doc/` gives the figures of these runs.
+
+The sizer's predictions at tt are held against ngspice by the tests, and are
+printed beside a fresh set of runs, edges of the locking range found by
+bisection, by
+
+```
+python3 -m cedil compare build/wake-rx-400
+python3 -m cedil compare build/wake-rx-400 --netlist build/extracted/doubler.spice --laid-out
+```
+
+the second for the extracted netlist that `make smoke` leaves. `doc/sizer.md`
+describes the sizer and gives both tables.
 
 The equations of the current-reuse ILFM paper that the sizer uses are checked
 against the paper's own figures by
@@ -67,8 +81,8 @@ describes.
 
 | Folder | Contents |
 | --- | --- |
-| `cedil/` | the Python package: specification reader, equations, gm/ID tables, first-cut sizes, circuit, schematic writer, layout generator and benches |
+| `cedil/` | the Python package: specification reader, equations, gm/ID tables, sizer, circuit, schematic writer, layout generator and benches |
 | `specs/` | block specifications in YAML |
 | `signoff/` | sign-off configuration, limits and the list of pending items |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/`, copies of the paper's tables in `tests/fixtures/` and planted faults in `tests/faults/` |
-| `doc/` | the first-cut report, the equations, the gm/ID tables and the review table |
+| `doc/` | the first-cut report, the sizer report, the equations, the gm/ID tables and the review table |

@@ -1,6 +1,6 @@
 # First cut of wake-rx-400
 
-This report covers the first laid-out instance of wake-rx-400, built by `make` from the specification `specs/wake-rx-400.yaml`. Its sizes come from fixed ratios in `cedil/sizes.py` and are written to `build/wake-rx-400/sizes.json`. The gm/ID sizer replaces those ratios in a later issue.
+This report covers the first laid-out instance of wake-rx-400, built by `make` from the specification `specs/wake-rx-400.yaml`. Its sizes came from fixed ratios in `cedil/sizes.py`. The sizer has since replaced them and changed the circuit, as the sizer report describes, so the figures below belong to the first cut only.
 
 ## Circuit
 

@@ -80,7 +80,7 @@ The table holds one width, and a device of another width differs per micron, ins
 | 6.0 | 42% | 8.5% | 3.3% | 62% | 16% | 17% |
 | 10 | 70% | 8.9% | 4.5% | 66% | 18% | 18% |
 
-Inside the reference's bin, from 1.5 to 3 um, the test holds these differences below 25% in drain current per micron, 6% in gm/ID and 5% in Cgg per micron. A width other than 2 um is therefore an error of the sizer's model and not of the lookup. A device drawn as a whole number of 2 um devices in parallel keeps the table's figures. The tables hold single-finger devices only.
+Inside the reference's bin, from 1.5 to 3 um, the test holds these differences below 25% in drain current per micron, 6% in gm/ID and 5% in Cgg per micron. A width other than 2 um is therefore an error of the sizer's model and not of the lookup. The sizer draws each transistor that its model uses as a whole number of 2 um fingers, which keeps the table's channel figures. The layout's fingers share their diffusion, so the laid-out device has less junction capacitance than the schematic's copies. The tables hold single-finger devices only.
 
 ## Checks
 

@@ -1,0 +1,135 @@
+# Sizer of wake-rx-400
+
+The sizer (`cedil/sizer.py`) derives every transistor of wake-rx-400 from `specs/wake-rx-400.yaml` and the gm/ID tables, and predicts the block's figures at tt. `make` runs it through `python3 -m cedil build`, which writes `build/wake-rx-400/sizes.json` and `build/wake-rx-400/predicted.json` beside the schematic. This report explains the method, the design that it gives, its predictions against ngspice, and what it misses.
+
+## Circuit changes that came with the sizer
+
+Two parts were added to the plan's circuit before the sizer was written, after a design review whose findings are in the review table.
+
+| Part | Devices | Purpose |
+| --- | --- | --- |
+| DC return legs | MDCA, a pfet from VDDC into A1 with its gate on IBIAS; MDCB, an nfet from B1 to VSS with its gate on VBN | They hand back the injector pairs' quiescent current, so that the NMOS pair does not pull ring A low and the PMOS pair does not push ring B high. |
+| AC-coupled buffer | CBA and CBB, 5 um by 5 um MIM capacitors from A3 and B3 to the buffer inputs XA and XB; RBA and RBB, 20 um res_high_po resistors from each first inverter's output back to its input | The first inverter sits at its own trip point and follows the ring's swing at any VR, amplitude and corner. |
+
+Both came from probes of the schematic at tt with injectors at three times the first cut's. At 200 mV on each input the injectors' DC left A3 swinging only to 0.43 V in short pulses, and the outputs stopped toggling. With ideal 20 uA sources returning that DC, the same probe swung from 0 to 0.75 V and locked at both amplitudes. The legs of the design return the quiescent current only, because that part follows a mirror of the replica over process and temperature, while the rise with amplitude does not.
+
+## Method
+
+The sizer works at tt for the laid-out block, so each ring node carries the wiring estimate below, and then checks the DAC at all nine corners.
+
+1. **Ring.** Each stage is drawn from devices of the tables' 2 um reference width (`m` of them in parallel), nfet at 0.15 um and pfet at the specification's 0.35 um. The pfet count balances the two devices' current at VGS = 0.75 VDDC. The nfet count is the smallest whose node capacitance, gate plus drain, reaches three quarters of the smallest wiring estimate. The latches are a third of the ring.
+2. **Operating point.** VR is where the two rings draw what the DAC and the DC paths give them. A ring stage draws `RING_DRIVE` (0.6) of its driver's on-current at VGS = VR, and the frequency is the current over the charge per period, `RING_CHARGE_FACTOR` (1.34) times the six nodes' C VR. Node capacitance is the charge-averaged Cgg of the next stage and latch from the tables, drain capacitance of 0.71 fF/um (nfet) and 0.51 fF/um (pfet), the injectors and return legs on A1 and B1, the buffer's coupling capacitor in series with its gate on A3 and B3, and the wiring.
+3. **Injectors.** Each pair's current over one input period is read from the tables at the replica's bias, with the drain at its node's mean voltage. Only `INJECTOR_SATURATION` (0.3) of the rise of the mean and of the second harmonic counts, because the drain sits near ground for half of each output period. Following Section 2.1 of "A 17.8–34.8 GHz (64.6%) locking range current-reuse injection-locked frequency multiplier with dual injection technique", sin(alpha_max) = 2 gm,inj V_in / I_so, with gm,inj the pairs' mean second harmonic per volt, the factor 2 for the dual injection, and I_so the ring driver's mean on-current at VR. The range is 2 alpha_max / `RING_PHASE_SLOPE` (0.72), at most the doubler's 66.7%. The sizer takes the fewest NMOS units that reach 4/3 of the specified 15% at 100 mV, and stops earlier if 200 mV passes the Adler-type limit or if the VDDC current at tt and 200 mV passes the 250 uA budget.
+4. **Return legs.** MDCA mirrors the reference diode and MDCB the NMOS replica, each in whole units, at the quiescent current of the pair that it serves.
+5. **DAC.** For each corner and amplitude the sizer finds the DAC width that puts the free-running centre at 400 MHz. Base and unit are set so that codes 0 to 7 span all eighteen.
+6. **Buffers.** The second inverter slews the 35 fF LO load in a tenth of a period, and the first drives the second with a taper of about three.
+
+The wiring estimate per ring net comes from the "rc" extraction of the layout of an earlier design of the sizer, whose PMOS pair ran at the NMOS pair's current. The layout of the final design gave the values in the last column.
+
+| Net | Estimate (fF) | Final layout (fF) |
+| --- | --- | --- |
+| A1 | 27.1 | 26.1 |
+| A2 | 24.9 | 23.7 |
+| A3 | 32.0 | 31.3 |
+| B1 | 34.5 | 29.6 |
+| B2 | 23.2 | 22.2 |
+| B3 | 34.2 | 33.2 |
+
+Four constants are set from runs rather than derived, and each is named in the code. `RING_DRIVE` and `RING_CHARGE_FACTOR` come from VR and the free-running frequency at codes 0, 5 and 7, and `INJECTOR_SATURATION` from the NMOS pair's mean current at 200 mV, all of a calibration design. `RING_PHASE_SLOPE` comes from that design's locking range at 100 mV. The calibration design had rings of 6 um and 10 um, injectors of 6 um (nfet) and 12 um (pfet), 12 um return legs and a DAC base of 36 um with a 8 um unit, with an ideal 22 fF capacitor on each ring node. It was simulated at tt in scratch probes that are not committed. Three-stage first-order stages would give a phase slope of 1.30 where 0.72 was measured.
+
+## The design
+
+| Part | Devices |
+| --- | --- |
+| ring | nfet 2 x 2 um / 0.15 um, pfet 3 x 2 um / 0.35 um |
+| latch | nfet 1.33 um / 0.15 um, pfet 2 um / 0.35 um |
+| NMOS injectors and replica | 3 x 2 um and 1 x 2 um / 0.15 um, 15 uA each at rest |
+| PMOS injectors and replica | 3 x 2 um and 2 x 2 um / 0.35 um, 7.5 uA each at rest |
+| return legs | MDCA 6 x 2 um / 0.5 um, MDCB 3 x 2 um / 0.15 um |
+| DAC | reference 2 um / 0.5 um, base 31 x 2 um, unit 9 x 2 um |
+| buffers | first nfet 2 um, pfet 4 x 2 um; second nfet 2 um, pfet 4 x 2 um |
+
+By the tables the PMOS pair gives about a quarter of the NMOS pair's second harmonic at the same quiescent current, so matching the two, as finding 9 of the plan's review asks, would take several times the NMOS pair's current. The PMOS pair runs at half the NMOS pair's current instead (`PMOS_SHARE`), and the model counts both pairs' second harmonics. The dual-injection factor of 2 is therefore applied to their mean, which is the sum of the two.
+
+`predicted.json` records the sizer's notes. For this design they are that four NMOS units would draw 271 uA at tt and 200 mV, that the model gives 16.5% at 100 mV against the 20% aimed at, and that the top code draws 310 uA at tt and 200 mV.
+
+## Predictions against ngspice
+
+`python3 -m cedil compare build/wake-rx-400` runs the schematic at tt and prints the table below. It finds each range edge by bisection to 0.25 MHz at the input. The schematic has no wiring, so it runs fast, and its lowest code already lies above 400 MHz. Its locking code is therefore the code nearest 400 MHz, code 0, and the band lies around that code's own frequency. The table is the output of that command on the tree of this report.
+
+| Figure | Predicted | Simulated | Error |
+| --- | --- | --- | --- |
+| free-running, code 0 (MHz) | 621.5 | 536.1 | +16% |
+| free-running, code 1 (MHz) | 710.1 | 622.7 | +14% |
+| free-running, code 2 (MHz) | 783.1 | 687.5 | +14% |
+| free-running, code 3 (MHz) | 844.5 | 737.5 | +15% |
+| free-running, code 4 (MHz) | 895.0 | 777.9 | +15% |
+| free-running, code 5 (MHz) | 938.4 | 809.9 | +16% |
+| free-running, code 6 (MHz) | 974.2 | 836.5 | +16% |
+| free-running, code 7 (MHz) | 1005.8 | 858.7 | +17% |
+| 0.1 V, code 0, locking range (%) | 21.7 | 23.9 | -9% |
+| 0.1 V, code 0, band centre (MHz) | 603.2 | 501.8 | +20% |
+| 0.1 V, code 0, VDDC current (uA) | 179.1 | 172.6 | +4% |
+| 0.1 V, top code, VDDC current (uA) | 296.6 | 270.6 | +10% |
+| 0.1 V, code 0, lock time (ns) | 16.9 | 59.8 | -72% |
+| 0.2 V, code 0, locking range (%) | 66.7 | 52.7 | +26% |
+| 0.2 V, code 0, band centre (MHz) | 543.9 | 464.1 | +17% |
+| 0.2 V, code 0, VDDC current (uA) | 185.8 | 183.1 | +1% |
+| 0.2 V, top code, VDDC current (uA) | 310.5 | 283.6 | +9% |
+| 0.2 V, code 0, lock time (ns) | 5.5 | 60.3 | -91% |
+
+`tests/test_predictions.py` holds these in CI with the tolerances below, each tight enough to catch a factor of 2. It also builds the second specification and holds its free-running frequencies and its range at 100 mV.
+
+| Figure | Tolerance, against the prediction | Test |
+| --- | --- | --- |
+| free-running frequency, every code | 30% | `test_free_running_frequency_of_every_code` |
+| locking range, both amplitudes | 40% | `test_locking_range` |
+| VDDC current, locking and top code | 15% | `test_core_current_at_the_locking_and_top_codes` |
+| lock time | 40% | `test_lock_time`, a listed miss |
+| area, against the drawn outline | 30% | `test_area_against_the_drawn_outline` |
+
+The area estimate is the devices' footprints over a fill of 0.181, set from the layout of the sizer's first design. It gave 8,393 um2 for this design, and signoff measured 8,667 um2.
+
+## Hand checks
+
+Each kind of predicted figure is also compared at one point with a hand calculation, and the sizer's tests repeat these.
+
+- Frequency. A node of 60 fF swung to 0.8 V six times a period at 400 MHz takes 6 x 60 fF x 0.8 V x 400 MHz = 115 uA. The model's frequency is exactly the current over its charge per period (`test_ring_frequency_is_charge_over_current`).
+- Drain capacitance. An AC reading of one 2 um device gave 0.71 fF/um for the nfet at VDS 0.4 V and 0.51 fF/um for the pfet (`test_drain_capacitance_matches_an_ac_reading`).
+- Locking range. At a ratio of 0.1 the angle is asin(0.1) = 0.1002 rad, which gives 2 x 0.1002 / 0.72 = 27.8%, and a quarter turn stops at the 66.7% ceiling (`test_range_follows_the_angle_and_stops_at_the_ceiling`).
+- Current. The VDDC current is the reference, the two replicas, the DAC, MDCA and the PMOS pair. At code 0 and 100 mV on the schematic the model gives 5 + 10 + 115.1 + 30.2 + 18.8 = 179.1 uA, against 172.6 uA in the run above.
+- Area. An nfet of four 2 um fingers at 0.15 um takes 3.3 um by 4 x 0.45 um + 1.5 um, 10.9 um2 (`test_area_is_the_footprint_over_the_fill`).
+- Lock time. At 23.9% and 502 MHz the Adler half range is 60 MHz, so the time constant is 1/(2 pi 60 MHz) = 2.7 ns, and ln(100) of them is 12 ns. The run took 60 ns, see the misses.
+
+## Targets
+
+| Target | Reached | Run |
+| --- | --- | --- |
+| locking range on the schematic at tt, one code, both amplitudes, at least 20% | 23.9% at 100 mV and 52.7% at 200 mV, at code 0 | the compare table above |
+| locking range on the extracted netlist at tt, at least 15% | see Extracted netlist | |
+| VDDC current at the top code, at most 230 uA | 270.6 uA at 100 mV and 283.6 uA at 200 mV on the schematic | the compare table above |
+| core area within 10,000 um2 | 8,667 um2 | `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` |
+
+The top-code current is missed. The DAC's span covers the eighteen corner and amplitude centres, and by the model ss at -20 C and 200 mV needs 2.8 times the DAC width of ff at 85 C and 100 mV, because VR rises towards VDDC there and the DAC legs leave saturation. At tt the top code therefore draws far more than 400 MHz needs. The binding row holds the current at the code that the search finds, 225 uA at 100 mV and 254 uA at 200 mV by the laid-out model, where the second is just over the row's 250 uA.
+
+## Attempts at the range target
+
+Three designs were simulated on the way to the one above.
+
+1. Rings of 6 um and 10 um, injectors at three times their replicas with equal pairs at 15 uA each, 12 um return legs, and an ideal 22 fF on each ring node, in a scratch probe at tt. At the code nearest 400 MHz it locked from between 170 and 180 MHz to between 200 and 210 MHz at 100 mV, about 16%, and from 160 MHz or lower to 220 MHz at 200 mV. It drew 224 uA and 238 uA. This is the calibration design.
+2. The same with injectors at four times their replicas, and variants with rings of 4 um and 8 um. At 100 mV the band reached from 170 to 200 MHz, at least 16%, and the blocks drew 223 to 258 uA at their lock codes. The smaller rings did not reach 400 MHz with the DAC that the probes gave them.
+3. The sizer's design. The PMOS pair at half the NMOS pair's current left room in the budget for three NMOS units.
+
+The range at 100 mV is limited by the current budget. Each NMOS unit adds 15 uA of quiescent current that MDCA must return from VDDC, and the wiring, which is larger than the ring's own capacitance, sets the ring's current at 400 MHz.
+
+## Misses
+
+- **Lock time.** The runs take 60 ns where the Adler time constant gives 6 to 17 ns. Something slower than the Adler dynamics sets the lock time, possibly the re-settling of the rings' operating point and the buffer's bias when the injection starts. The test is a listed miss.
+- **Free-running frequency.** The model runs 14% to 17% fast on the schematic, because its constants were set with wiring on each node. The band centre inherits the error.
+- **200 mV range.** The model reaches the 66.7% ceiling at 200 mV, where the run gives 52.7%. The injection ratio there is 0.36, outside the small-angle regime in which the linear phase slope was set.
+- **PMOS pair.** Its second harmonic is about a quarter of the NMOS pair's, against finding 9 of the plan's review.
+- **Corners and mismatch.** The predictions are for tt only. The DAC's coverage of the other corners rests on the model, which was not checked there. The binary legs give unequal steps in frequency. By the laid-out model at tt they shrink from 13.6% between codes 0 and 1 to 3.3% between codes 6 and 7, and the lowest steps, which the fast corners use, are wider than two thirds of the predicted 16% range. The rule that some code lies within a third of the range of 400 MHz may therefore fail at ff.
+
+## Second specification
+
+`tests/cases/wake-rx-320.yaml` asks for 320 MHz from 160 MHz with otherwise the same figures. The sizer gives the same ring, injectors and return legs, a DAC of 16 base and 5 unit, and notes that the top code draws 257 uA. The tests hold its free-running frequencies and its range at 100 mV against ngspice with the tolerances above. In a run of code 0 on its schematic with the injection off, the ring ran free at 306.7 MHz against 434.5 MHz predicted, 29% off the prediction, the largest error of either block.
