@@ -299,3 +299,21 @@ def test_core_current_agrees_with_ngspice_average(netlist, tmp_path):
     assert result.cpu_seconds > 0
     assert set(result.figures()) == {"locked", "output_mhz", "ring_mhz", "core_ua", "tlock_ns",
                                      "duty_lop", "duty_lon", "vr", "cpu_seconds"}
+
+
+def test_a_stop_time_with_rounding_noise_reads_the_whole_window(tmp_path, monkeypatch):
+    # 300 ns built as 300 * 1e-9 makes a stop a hair past the 400 ns that ngspice prints
+    seen = {}
+
+    def fake_run(deck, folder, expect):
+        seen["deck"] = deck
+        raise lock.ngspice.NgspiceError("stopped before simulation")
+
+    netlist = tmp_path / "doubler.spice"
+    netlist.write_text(".subckt doubler\n.ends\n")
+    stop = 20e-9 + 300 * 1e-9 + 16 / 200e6
+    assert stop > 4e-7
+    monkeypatch.setattr(lock.ngspice, "run", fake_run)
+    with pytest.raises(lock.ngspice.NgspiceError):
+        lock.run(netlist, tmp_path / "run", stop=stop)
+    assert f"{stop!r}" not in seen["deck"] and "4e-07" in seen["deck"]

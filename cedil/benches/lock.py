@@ -216,6 +216,9 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
 
 def run(netlist: Path, folder: Path, process="tt", temp=27.0, code=4, vinj=0.1, fin=200e6,
         stop=200e-9, step=50e-12, enable=20e-9) -> Result:
+    # ngspice ends the waveform at the stop time as printed, so a sum such as
+    # 4.000000000000001e-07 must not reach past it
+    stop, enable = float(f"{stop:.9e}"), float(f"{enable:.9e}")
     simulation = ngspice.run(deck(netlist, process, temp, code, vinj, fin, stop, step, enable), folder,
                              expect=("finished", "core_average"))
     result = analyse(folder, fin, stop, enable, simulation.cpu_seconds)
