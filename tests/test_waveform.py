@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cedil.benches.waveform import (
-    DRIFT_LIMIT, WaveformError, antiphase, crossings, frequency, judge_lock,
+    DRIFT_LIMIT, WaveformError, antiphase, crossings, frequency, judge_lock, rings_in_antiphase,
 )
 
 INPUT_PERIOD = 5e-9
@@ -110,3 +110,14 @@ def test_frequency_needs_two_crossings():
 def test_window_must_hold_whole_periods():
     with pytest.raises(WaveformError):
         judge_lock(written_edges(0.0), INPUT_PERIOD, 20e-9, 101e-9)
+
+
+def test_rings_in_antiphase_from_written_rings():
+    time = np.linspace(0, 100e-9, 20001)
+    ring = np.sin(2 * np.pi * 400e6 * time)
+    assert rings_in_antiphase(time, 0.4 + 0.4 * ring, 0.4 - 0.4 * ring, 20e-9, 50e-9, 100e-9)
+    assert not rings_in_antiphase(time, 0.4 + 0.4 * ring, 0.4 + 0.4 * ring, 20e-9, 50e-9, 100e-9)
+
+    # a flat ring A has no edges to judge
+    flat = np.full_like(time, 0.4)
+    assert not rings_in_antiphase(time, flat, 0.4 - 0.4 * ring, 20e-9, 50e-9, 100e-9)

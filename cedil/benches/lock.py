@@ -157,18 +157,8 @@ def lock_time(edges, input_period: float, enable: float, stop: float) -> float:
 
 def rings_in_antiphase(time, a1, b1, input_period: float, stop: float) -> bool:
     """A1 against B1 as transient.analyse judges it, at any input period."""
-    tail = time >= stop - FREQUENCY_SPAN
-    late = time >= stop - WINDOW_PERIODS * input_period
-    a_rising = waveform.crossings(time[late], a1[late], 0.5 * (a1[tail].max() + a1[tail].min()))
-    b_falling = waveform.crossings(time, b1, 0.5 * (b1[tail].max() + b1[tail].min()), rising=False)
-
-    if len(a_rising) < 2:
-        return False
-    ring_period = 1 / waveform.frequency(a_rising)
-
-    # An A edge in the last half period may have its B edge after the run's end.
-    a_rising = a_rising[a_rising <= stop - ring_period / 2]
-    return waveform.antiphase(a_rising, b_falling, ring_period)
+    return waveform.rings_in_antiphase(time, a1, b1, stop - WINDOW_PERIODS * input_period,
+                                       stop - FREQUENCY_SPAN, stop)
 
 
 def _recent_mhz(edges, stop: float) -> float:

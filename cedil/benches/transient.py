@@ -82,16 +82,7 @@ def analyse(folder: Path, stop: float, cpu_seconds: float) -> Result:
     lock = waveform.judge_lock(output_edges, input_period, stop - 16 * input_period, stop)
 
     tail = time >= stop - 50e-9
-    late = time >= stop - 16 * input_period
-    a_rising = waveform.crossings(time[late], a1[late], 0.5 * (a1[tail].max() + a1[tail].min()))
-    b_falling = waveform.crossings(time, b1, 0.5 * (b1[tail].max() + b1[tail].min()), rising=False)
-
-    # An A edge in the last half period may have its B edge after the run's end.
-    ring_antiphase = False
-    if len(a_rising) >= 2:
-        ring_period = 1 / waveform.frequency(a_rising)
-        a_rising = a_rising[a_rising <= stop - ring_period / 2]
-        ring_antiphase = waveform.antiphase(a_rising, b_falling, ring_period)
+    ring_antiphase = waveform.rings_in_antiphase(time, a1, b1, stop - 16 * input_period, stop - 50e-9, stop)
 
     def mean(value):
         return float(np.trapezoid(value[tail], time[tail]) / (time[tail][-1] - time[tail][0]))

@@ -100,3 +100,21 @@ def antiphase(rising_a, falling_b, output_period: float) -> bool:
         return False
     nearest = np.abs(rising_a[:, None] - falling_b[None, :]).min(axis=1)
     return bool(np.all(nearest <= ANTIPHASE_LIMIT * output_period))
+
+
+def rings_in_antiphase(time, a1, b1, window_start: float, level_start: float, stop: float) -> bool:
+    """A1's rising crossings after window_start against B1's falling ones, each at the
+    middle of its own swing after level_start."""
+    time, a1 = _checked(time, a1)
+    _, b1 = _checked(time, b1)
+    tail = time >= level_start
+    late = time >= window_start
+    a_rising = crossings(time[late], a1[late], 0.5 * (a1[tail].max() + a1[tail].min()))
+    b_falling = crossings(time, b1, 0.5 * (b1[tail].max() + b1[tail].min()), rising=False)
+    if len(a_rising) < 2:
+        return False
+    ring_period = 1 / frequency(a_rising)
+
+    # An A edge in the last half period may have its B edge after the run's end.
+    a_rising = a_rising[a_rising <= stop - ring_period / 2]
+    return antiphase(a_rising, b_falling, ring_period)

@@ -101,16 +101,45 @@ Each kind of predicted figure is also compared at one point with a hand calculat
 - Area. An nfet of four 2 um fingers at 0.15 um takes 3.3 um by 4 x 0.45 um + 1.5 um, 10.9 um2 (`test_area_is_the_footprint_over_the_fill`).
 - Lock time. At 23.9% and 502 MHz the Adler half range is 60 MHz, so the time constant is 1/(2 pi 60 MHz) = 2.7 ns, and ln(100) of them is 12 ns. The run took 60 ns, see the misses.
 
+## Extracted netlist
+
+`python3 -m cedil compare build/wake-rx-400 --netlist build/extracted/doubler.spice --laid-out --allowance 300 --resolution 1` holds the "rc" netlist that `make smoke` extracts against the predictions with wiring. Its lock runs leave 300 ns after the injection starts, because at 100 ns the run at the band's centre had not settled (see Misses), and it finds the edges to 1 MHz at the input. The table is that command's output on the tree of this report, which took 121 CPU minutes.
+
+| Figure | Predicted | Simulated | Error |
+| --- | --- | --- | --- |
+| free-running, code 0 (MHz) | 326.3 | 312.9 | +4% |
+| free-running, code 1 (MHz) | 374.0 | 363.4 | +3% |
+| free-running, code 2 (MHz) | 413.6 | 401.4 | +3% |
+| free-running, code 3 (MHz) | 446.9 | 431.0 | +4% |
+| free-running, code 4 (MHz) | 474.4 | 453.6 | +5% |
+| free-running, code 5 (MHz) | 498.1 | 473.0 | +5% |
+| free-running, code 6 (MHz) | 517.7 | 488.5 | +6% |
+| free-running, code 7 (MHz) | 535.0 | 502.0 | +7% |
+| 0.1 V, code 2, locking range (%) | 16.2 | 13.6 | +19% |
+| 0.1 V, code 2, band centre (MHz) | 405.8 | 386.3 | +5% |
+| 0.1 V, code 2, VDDC current (uA) | 225.3 | 209.2 | +8% |
+| 0.1 V, top code, VDDC current (uA) | 296.6 | 261.7 | +13% |
+| 0.1 V, code 2, lock time (ns) | 22.6 | 108.7 | -79% |
+| 0.2 V, code 3, locking range (%) | 64.9 | 49.1 | +32% |
+| 0.2 V, code 3, band centre (MHz) | 416.9 | 367.7 | +13% |
+| 0.2 V, code 3, VDDC current (uA) | 254.1 | 236.1 | +8% |
+| 0.2 V, top code, VDDC current (uA) | 310.5 | 273.3 | +14% |
+| 0.2 V, code 3, lock time (ns) | 5.6 | 76.1 | -93% |
+
+With the wiring in place the model's frequencies fall within 7%, since its constants were set with wiring on each node.
+
 ## Targets
 
 | Target | Reached | Run |
 | --- | --- | --- |
-| locking range on the schematic at tt, one code, both amplitudes, at least 20% | 23.9% at 100 mV and 52.7% at 200 mV, at code 0 | the compare table above |
-| locking range on the extracted netlist at tt, at least 15% | see Extracted netlist | |
-| VDDC current at the top code, at most 230 uA | 270.6 uA at 100 mV and 283.6 uA at 200 mV on the schematic | the compare table above |
+| locking range on the schematic at tt, one code, both amplitudes, at least 20% | 23.9% at 100 mV and 52.7% at 200 mV, at code 0 | the schematic table |
+| locking range on the extracted netlist at tt, at least 15% | 13.6% at 100 mV, missed; 49.1% at 200 mV | the extracted table |
+| VDDC current at the top code, at most 230 uA | 261.7 uA at 100 mV and 273.3 uA at 200 mV on the extracted netlist, missed | the extracted table |
 | core area within 10,000 um2 | 8,667 um2 | `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` |
 
-The top-code current is missed. The DAC's span covers the eighteen corner and amplitude centres, and by the model ss at -20 C and 200 mV needs 2.8 times the DAC width of ff at 85 C and 100 mV, because VR rises towards VDDC there and the DAC legs leave saturation. At tt the top code therefore draws far more than 400 MHz needs. The binding row holds the current at the code that the search finds, 225 uA at 100 mV and 254 uA at 200 mV by the laid-out model, where the second is just over the row's 250 uA.
+The extracted range at 100 mV is missed after the three attempts below, with 13.6% as the best figure. It is limited by the current budget. Each NMOS injector unit adds 15 uA at rest that MDCA returns from VDDC, and the wiring, larger than the ring's own capacitance, sets the rings' current at 400 MHz. A fourth unit would take the current at tt and 200 mV to 271 uA by the model, over the row's 250 uA. The next levers are the ones that free current: AC-coupled injector drains (finding 11 of the sizer's review), which would take the return legs out of the budget, and shorter ring tracks, whose coupling across the centre line makes up much of the wiring.
+
+The top-code current is missed too. The DAC's span covers the eighteen corner and amplitude centres, and by the model ss at -20 C and 200 mV needs 2.8 times the DAC width of ff at 85 C and 100 mV, because VR rises towards VDDC there and the DAC legs leave saturation. At tt the top code therefore draws far more than 400 MHz needs. The binding row holds the current at the code that the search finds, 209 uA at 100 mV and 236 uA at 200 mV on the extracted netlist.
 
 ## Attempts at the range target
 
@@ -118,18 +147,41 @@ Three designs were simulated on the way to the one above.
 
 1. Rings of 6 um and 10 um, injectors at three times their replicas with equal pairs at 15 uA each, 12 um return legs, and an ideal 22 fF on each ring node, in a scratch probe at tt. At the code nearest 400 MHz it locked from between 170 and 180 MHz to between 200 and 210 MHz at 100 mV, about 16%, and from 160 MHz or lower to 220 MHz at 200 mV. It drew 224 uA and 238 uA. This is the calibration design.
 2. The same with injectors at four times their replicas, and variants with rings of 4 um and 8 um. At 100 mV the band reached from 170 to 200 MHz, at least 16%, and the blocks drew 223 to 258 uA at their lock codes. The smaller rings did not reach 400 MHz with the DAC that the probes gave them.
-3. The sizer's design. The PMOS pair at half the NMOS pair's current left room in the budget for three NMOS units.
-
-The range at 100 mV is limited by the current budget. Each NMOS unit adds 15 uA of quiescent current that MDCA must return from VDDC, and the wiring, which is larger than the ring's own capacitance, sets the ring's current at 400 MHz.
+3. The sizer's design. With the PMOS pair at the NMOS pair's current, the budget allowed two NMOS units and the model gave 12.2% on the laid-out block. With the PMOS pair at half that current it allowed three, which gave 16.2% by the model and 13.6% on the extracted netlist.
 
 ## Misses
 
-- **Lock time.** The runs take 60 ns where the Adler time constant gives 6 to 17 ns. Something slower than the Adler dynamics sets the lock time, possibly the re-settling of the rings' operating point and the buffer's bias when the injection starts. The test is a listed miss.
+- **Lock time.** The schematic runs take 60 ns and the extracted ones 76 and 109 ns, where the Adler time constant gives 6 to 23 ns. Something slower than the Adler dynamics sets the lock time, possibly the re-settling of the rings' operating point, IBIAS and the buffer's bias when the injection starts. At 100 mV the extracted block misses the specification's 100 ns, and `make smoke`, whose 200 ns run has the injection on from the start, ends with the phase still drifting by 0.0073 of an output period against the lock test's 0.005. The test is a listed miss.
 - **Free-running frequency.** The model runs 14% to 17% fast on the schematic, because its constants were set with wiring on each node. The band centre inherits the error.
-- **200 mV range.** The model reaches the 66.7% ceiling at 200 mV, where the run gives 52.7%. The injection ratio there is 0.36, outside the small-angle regime in which the linear phase slope was set.
+- **200 mV range.** The model gives 66.7% and 64.9% at 200 mV, where the runs give 52.7% on the schematic and 49.1% on the extracted netlist. The injection ratio there is 0.23 to 0.36, outside the small-angle regime in which the linear phase slope was set.
 - **PMOS pair.** Its second harmonic is about a quarter of the NMOS pair's, against finding 9 of the plan's review.
 - **Corners and mismatch.** The predictions are for tt only. The DAC's coverage of the other corners rests on the model, which was not checked there. The binary legs give unequal steps in frequency. By the laid-out model at tt they shrink from 13.6% between codes 0 and 1 to 3.3% between codes 6 and 7, and the lowest steps, which the fast corners use, are wider than two thirds of the predicted 16% range. The rule that some code lies within a third of the range of 400 MHz may therefore fail at ff.
 
 ## Second specification
 
-`tests/cases/wake-rx-320.yaml` asks for 320 MHz from 160 MHz with otherwise the same figures. The sizer gives the same ring, injectors and return legs, a DAC of 16 base and 5 unit, and notes that the top code draws 257 uA. The tests hold its free-running frequencies and its range at 100 mV against ngspice with the tolerances above. In a run of code 0 on its schematic with the injection off, the ring ran free at 306.7 MHz against 434.5 MHz predicted, 29% off the prediction, the largest error of either block.
+`tests/cases/wake-rx-320.yaml` asks for 320 MHz from 160 MHz with otherwise the same figures. The sizer gives the same ring, injectors and return legs, a DAC of 21 base and 5 unit, and notes that the top code draws 250 uA. The tests hold its free-running frequencies and its range at 100 mV against ngspice with the tolerances above. `python3 -m cedil compare` on its schematic, built into a scratch folder, gave the figures below.
+
+| Figure | Predicted | Simulated | Error |
+| --- | --- | --- | --- |
+| free-running, code 0 (MHz) | 500.9 | 404.1 | +24% |
+| free-running, code 7 (MHz) | 832.4 | 727.7 | +14% |
+| 0.1 V, code 0, locking range (%) | 28.4 | 33.2 | -14% |
+| 0.1 V, code 0, band centre (MHz) | 480.4 | 372.5 | +29% |
+| 0.1 V, code 0, VDDC current (uA) | 147.5 | 143.3 | +3% |
+| 0.1 V, top code, VDDC current (uA) | 240.0 | 225.3 | +7% |
+| 0.1 V, code 0, lock time (ns) | 16.1 | 59.1 | -73% |
+| 0.2 V, code 0, locking range (%) | 66.7 | at least 62.9 | |
+
+Its lowest code gives the largest frequency error of either block, 24% of the simulated figure, and still lies within the test's 30% of the prediction.
+
+## CI budget
+
+`make smoke` now runs the extracted netlist at the laid-out locking code, code 2. The block's netlist is larger than the first cut's, since every modelled transistor is drawn as fingers, and one 200 ns run at a 20 ps step took 458.7 CPU s in the CI run on eight cores and 511.3 CPU s in the run pinned to two, against 192.7 CPU s for the first cut.
+
+| Run | Commit | Wall time | Notes |
+| --- | --- | --- | --- |
+| `.ci/run` on a clean clone, eight cores | 83f73b7 | 1,391 s | `make test` 356 s; the extracted comparison ran beside it on eight jobs |
+| `.ci/run` on a clean clone, `taskset -c 0,1` | 4cdc17d | 2,035 s | `make test` 843 s, the gm/ID sweep 84 s, signoff's faults 522 s; the extracted comparison ran beside it |
+
+Both runs shared the machine with the extracted comparison, so their times are upper bounds. Signoff's two faults take most of their time in `no-dual-injection-factor`, which rebuilds the predictions and finds both ranges by bisection. The lock and range benches of the next issue run on the extracted netlist, and at about 500 CPU s per 200 ns run they cannot fit two cores' hour without the faster solver settings that that issue measures.
+
