@@ -69,17 +69,6 @@ class SizingError(SpecError):
     """A specification that the sizer cannot meet. The message starts with the field."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temperature: float
-
-
-def corners() -> list[Corner]:
-    return [Corner(*corner) for corner in CORNERS]
-
-
 def fet(count: int, length: float) -> Fet:
     return Fet(UNIT, round(length, 2), int(count))
 
@@ -483,8 +472,8 @@ def size(spec: Spec, tables=gmid.TABLES) -> Sized:
 
     # DAC: the eight codes cover every corner at both amplitudes, as far as the top code's
     # current at tt allows
-    needed = {(corner.name, amplitude): needed_width(spec, chosen, corner.name, amplitude, WIRING, tables)
-              for corner in corners() for amplitude in spec.injection_amplitudes}
+    needed = {(corner, amplitude): needed_width(spec, chosen, corner, amplitude, WIRING, tables)
+              for corner, _, _ in CORNERS for amplitude in spec.injection_amplitudes}
     low, high = min(needed.values()), max(needed.values())
     steps = 2 ** spec.trim_bits - 1
     unit = max(1, math.ceil((high - low) / steps / UNIT))

@@ -317,3 +317,9 @@ def test_a_stop_time_with_rounding_noise_reads_the_whole_window(tmp_path, monkey
     with pytest.raises(lock.ngspice.NgspiceError):
         lock.run(netlist, tmp_path / "run", stop=stop)
     assert f"{stop!r}" not in seen["deck"] and "4e-07" in seen["deck"]
+
+
+def test_stop_time_leaves_the_allowance_and_the_window():
+    # 20 ns off, 100 ns to lock, then 16 periods of 5 ns
+    assert lock.stop_time(200e6) == pytest.approx(200e-9)
+    assert lock.stop_time(160e6, 300e-9) == pytest.approx(420e-9)

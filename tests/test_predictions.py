@@ -17,11 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build/wake-rx-400"
 JOBS = 4
 
-# Each lock run leaves room for the specification's 100 ns lock time and the lock test's
-# 16 input periods after the injection is enabled.
-ENABLE = 20e-9
-LOCK_ALLOWANCE = 100e-9
-
 FREQUENCY_TOLERANCE = 0.30  # free-running frequency and band centre, relative
 CURRENT_TOLERANCE = 0.15  # VDDC current, relative
 RANGE_TOLERANCE = 0.40  # locking range, relative
@@ -47,7 +42,7 @@ class Schematic:
 
     def __init__(self, folder: Path, runs: Path, input_frequency: float):
         self.folder, self.runs, self.input_frequency = folder, runs, input_frequency
-        self.stop = ENABLE + LOCK_ALLOWANCE + lock.WINDOW_PERIODS / input_frequency
+        self.stop = lock.stop_time(input_frequency)
         self.netlist = folder / "doubler.spice"
         self.prediction = predicted(folder)["schematic"]
         codes = len(self.prediction["free_running_mhz"])
@@ -57,8 +52,8 @@ class Schematic:
     def centre(self, amplitude: str) -> float:
         """Input frequency at the band's predicted centre, from the measured free-running one.
 
-        The prediction's own shift of the centre with amplitude is kept, so that the band
-        check holds the width and the frequency checks hold the free-running frequency."""
+        The prediction's own shift of the centre with amplitude is kept, so that the lock
+        time is taken near the band's centre although the model's frequency runs fast."""
         figures = self.prediction["amplitudes"][amplitude]
         code = figures["locking_code"]
         shift = figures["centre_mhz"] / self.prediction["free_running_mhz"][code]
@@ -70,7 +65,7 @@ class Schematic:
         code = figures["locking_code"]
         centre = self.free[code].ring_mhz * 1e6 / 2
         locks = lockrange.simulated_locks(self.netlist, self.runs / f"band{amplitude}", code=code,
-                                          vinj=float(amplitude), jobs=JOBS, stop=self.stop, enable=ENABLE)
+                                          vinj=float(amplitude), jobs=JOBS, stop=self.stop, enable=lock.ENABLE)
         return lockrange.measure(locks, centre, (1 - BRACKET) * centre, (1 + BRACKET) * centre,
                                  resolution=EDGE_RESOLUTION * centre)
 
@@ -115,7 +110,7 @@ def test_core_current_at_the_locking_and_top_codes(block, amplitude):
     figures = block.prediction["amplitudes"][amplitude]
     codes = (figures["locking_code"], len(block.free) - 1)
     points = [dict(code=code, vinj=float(amplitude), fin=block.free[code].ring_mhz * 1e6 / 2, stop=block.stop,
-                   enable=ENABLE) for code in codes]
+                   enable=lock.ENABLE) for code in codes]
     locking, top = lock.run_many(block.netlist, points, block.runs / f"current{amplitude}", JOBS)
     assert within(locking.core_ua, figures["core_ua_locking"], CURRENT_TOLERANCE), (
         f"{locking.core_ua:.1f} uA at code {codes[0]} against {figures['core_ua_locking']:.1f} uA predicted")
@@ -129,7 +124,7 @@ def test_core_current_at_the_locking_and_top_codes(block, amplitude):
 def test_lock_time(block, amplitude):
     figures = block.prediction["amplitudes"][amplitude]
     result = lock.run(block.netlist, block.runs / f"time{amplitude}", code=figures["locking_code"],
-                      vinj=float(amplitude), fin=block.centre(amplitude), stop=block.stop, enable=ENABLE)
+                      vinj=float(amplitude), fin=block.centre(amplitude), stop=block.stop, enable=lock.ENABLE)
     assert within(result.tlock_ns, figures["tlock_ns"], LOCK_TIME_TOLERANCE), (
         f"lock time {result.tlock_ns:.1f} ns against {figures['tlock_ns']:.1f} ns predicted")
 

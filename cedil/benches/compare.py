@@ -11,9 +11,6 @@ from pathlib import Path
 
 from cedil.benches import lock, range as lockrange
 
-ENABLE = 20e-9
-LOCK_ALLOWANCE = 100e-9  # the specification's lock time
-
 
 @dataclass(frozen=True)
 class Row:
@@ -27,13 +24,14 @@ class Row:
 
 
 def compare(folder: Path, netlist: Path, runs: Path, laid_out: bool, input_frequency: float,
-            jobs: int = 4, allowance: float = LOCK_ALLOWANCE, resolution: float = lockrange.RESOLUTION) -> list[Row]:
+            jobs: int = 4, allowance: float = lock.LOCK_ALLOWANCE,
+            resolution: float = lockrange.RESOLUTION) -> list[Row]:
     """Predicted against simulated figures. Each lock run leaves allowance after the enable
     for the lock to settle before the lock test's window."""
     prediction = json.loads((folder / "predicted.json").read_text())["laid_out" if laid_out else "schematic"]
-    stop = ENABLE + allowance + lock.WINDOW_PERIODS / input_frequency
+    stop = lock.stop_time(input_frequency, allowance)
     codes = len(prediction["free_running_mhz"])
-    free = lock.run_many(netlist, [dict(code=code, vinj=0.0, fin=input_frequency, stop=stop, enable=ENABLE)
+    free = lock.run_many(netlist, [dict(code=code, vinj=0.0, fin=input_frequency, stop=stop, enable=lock.ENABLE)
                                    for code in range(codes)], runs / "free", jobs)
     rows = [Row(f"free-running, code {code} (MHz)", expected, result.ring_mhz)
             for code, (expected, result) in enumerate(zip(prediction["free_running_mhz"], free))]
@@ -42,12 +40,12 @@ def compare(folder: Path, netlist: Path, runs: Path, laid_out: bool, input_frequ
         code = figures["locking_code"]
         centre = free[code].ring_mhz * 1e6 / 2
         locks = lockrange.simulated_locks(netlist, runs / f"range{amplitude}", code=code, vinj=float(amplitude),
-                                          jobs=jobs, stop=stop, enable=ENABLE)
+                                          jobs=jobs, stop=stop, enable=lock.ENABLE)
         found = lockrange.measure(locks, centre, 0.6 * centre, 1.4 * centre, resolution)
         middle = (found.f_low + found.f_high) / 2
-        points = [dict(code=code, vinj=float(amplitude), fin=middle, stop=stop, enable=ENABLE),
+        points = [dict(code=code, vinj=float(amplitude), fin=middle, stop=stop, enable=lock.ENABLE),
                   dict(code=codes - 1, vinj=float(amplitude), fin=free[-1].ring_mhz * 1e6 / 2, stop=stop,
-                       enable=ENABLE)]
+                       enable=lock.ENABLE)]
         centred, top = lock.run_many(netlist, points, runs / f"current{amplitude}", jobs)
         bound = "" if found.low_bounded and found.high_bounded else ", at least"
         rows += [

@@ -18,6 +18,8 @@ REFERENCE = 5e-6
 LOAD = transient.LOAD
 RAMP = transient.RAMP
 WINDOW_PERIODS = 16
+ENABLE = 20e-9  # s, injection held off after power-up
+LOCK_ALLOWANCE = 100e-9  # s, the specification's lock time
 FREQUENCY_SPAN = 50e-9
 PROBES = ("lop", "lon", "xdut.a1", "xdut.b1", "xdut.a3", "xdut.b3", "xdut.vr")
 COLUMNS = 2 * (len(PROBES) + 1)
@@ -204,8 +206,13 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
     )
 
 
+def stop_time(fin: float, allowance: float = LOCK_ALLOWANCE) -> float:
+    """A run's length that leaves the allowance after the enable, then the lock test's window."""
+    return ENABLE + allowance + WINDOW_PERIODS / fin
+
+
 def run(netlist: Path, folder: Path, process="tt", temp=27.0, code=4, vinj=0.1, fin=200e6,
-        stop=200e-9, step=50e-12, enable=20e-9) -> Result:
+        stop=200e-9, step=50e-12, enable=ENABLE) -> Result:
     # ngspice ends the waveform at the stop time as printed, so a sum such as
     # 4.000000000000001e-07 must not reach past it
     stop, enable = float(f"{stop:.9e}"), float(f"{enable:.9e}")
