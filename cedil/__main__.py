@@ -75,6 +75,32 @@ def compare(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def bench(arguments: argparse.Namespace) -> int:
+    from cedil.benches import command
+    from cedil.spec import SpecError, load
+
+    try:
+        spec = load(arguments.spec)
+        setting = command.Setting.from_environment()
+    except (SpecError, command.BenchError) as error:
+        print(f"bench {arguments.bench}: {error}", file=sys.stderr)
+        return 2
+    predicted = Path(arguments.build or f"build/{spec.block}") / "predicted.json"
+    measure = command.lock_bench if arguments.bench == "lock" else command.range_bench
+    command.print_figures(measure(setting, spec, predicted))
+    return 0
+
+
+def steps(arguments: argparse.Namespace) -> int:
+    from cedil.benches import compare as comparison
+    from cedil.spec import load
+
+    spec = load(arguments.spec)
+    print(comparison.step_check(Path(arguments.netlist), Path(arguments.runs), arguments.code, arguments.vinj,
+                                spec.injection_frequency))
+    return 0
+
+
 def theory(arguments: argparse.Namespace) -> int:
     from cedil import theory as figures
 
@@ -143,6 +169,20 @@ def main(argv: list[str] | None = None) -> int:
                                 help="ns after the injection starts before the lock test's window")
     compare_parser.add_argument("--resolution", type=float, default=0.25, help="MHz, range edges at the input")
     compare_parser.set_defaults(run=compare)
+
+    bench_parser = commands.add_parser("bench", help="a signoff bench on the cell that signoff hands over")
+    bench_parser.add_argument("bench", choices=("lock", "range"))
+    bench_parser.add_argument("--spec", default="specs/wake-rx-400.yaml")
+    bench_parser.add_argument("--build", help="folder of predicted.json, build/BLOCK by default")
+    bench_parser.set_defaults(run=bench)
+
+    steps_parser = commands.add_parser("steps", help="the lock bench's solver and step against a 20 ps reference")
+    steps_parser.add_argument("netlist", metavar="NETLIST")
+    steps_parser.add_argument("--spec", default="specs/wake-rx-400.yaml")
+    steps_parser.add_argument("--code", type=int, default=2)
+    steps_parser.add_argument("--vinj", type=float, default=0.1)
+    steps_parser.add_argument("--runs", default="build/steps", help="folder for the ngspice runs")
+    steps_parser.set_defaults(run=steps)
 
     theory_parser = commands.add_parser("theory", help="the paper's figures beside the equation module's")
     theory_parser.set_defaults(run=theory)

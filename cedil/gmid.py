@@ -5,7 +5,9 @@ table, at one reference width, and the drain current, gm, gds and Cgg are stored
 micron of that width. A lookup interpolates the logarithm of each figure linearly in
 log L, VGS and log VDS, and refuses any point outside the grid."""
 
+import bisect
 import json
+import math
 import os
 import time
 import zipfile
@@ -14,7 +16,6 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from cedil import ngspice
@@ -50,6 +51,7 @@ UNITS = {"length": "um", "width": "um", "vgs": "V", "vds": "V",
 
 # a point this close outside the grid is taken as on its edge
 EDGE = 1e-9
+CELL_CORNERS = tuple((i, j, k) for i in (0, 1) for j in (0, 1) for k in (0, 1))
 
 
 class TableError(RuntimeError):
@@ -106,9 +108,9 @@ class Table:
             if not np.all(np.isfinite(array)) or not np.all(array > 0):
                 raise TableError(f"{self.name}: {name} holds values that are not finite and positive")
 
-        axes = (np.log(self.lengths), self.vgs, np.log(self.vds))
-        self._interpolators = {name: RegularGridInterpolator(axes, np.log(self.values[name]))
-                               for name in QUANTITIES}
+        self._axes = (np.log(self.lengths), self.vgs, np.log(self.vds))
+        self._logarithms = {name: np.log(self.values[name]) for name in QUANTITIES}
+        self._lists = tuple(axis.tolist() for axis in self._axes)
 
     @property
     def name(self) -> str:
@@ -131,18 +133,76 @@ class Table:
         """The figure per micron of width at L in um and the source-referred VGS and VDS in V."""
         if quantity not in QUANTITIES and quantity != "gm_id":
             raise TableError(f"unknown quantity {quantity}, the table holds {', '.join(QUANTITIES)} and gm_id")
+        if all(isinstance(x, (int, float)) for x in (length, vgs, vds)):
+            return self._point(quantity, float(length), float(vgs), float(vds))
         length, vgs, vds = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (length, vgs, vds)))
         length = self._check("L", length, self.lengths, "um")
         vgs = self._check("VGS", vgs, self.vgs, "V")
         vds = self._check("VDS", vds, self.vds, "V")
 
-        points = np.stack([np.log(length), vgs, np.log(vds)], axis=-1).reshape(-1, 3)
+        points = (np.log(length).ravel(), vgs.ravel(), np.log(vds).ravel())
+        interpolate = self._trilinear(points)
         if quantity == "gm_id":
-            logarithm = self._interpolators["gm"](points) - self._interpolators["id"](points)
+            logarithm = interpolate("gm") - interpolate("id")
         else:
-            logarithm = self._interpolators[quantity](points)
+            logarithm = interpolate(quantity)
         value = np.exp(logarithm).reshape(length.shape)
         return float(value) if value.ndim == 0 else value
+
+    def _point(self, quantity: str, length: float, vgs: float, vds: float) -> float:
+        """One point, in plain floats; the sizer asks for tens of thousands of these."""
+        point = []
+        for axis, value, grid, unit, scale in (("L", length, self.lengths, "um", math.log),
+                                               ("VGS", vgs, self.vgs, "V", float),
+                                               ("VDS", vds, self.vds, "V", math.log)):
+            low, high = float(grid[0]), float(grid[-1])
+            if not (low - EDGE <= value <= high + EDGE):
+                raise OutOfGridError(f"{axis} = {value:.10g} {unit} is outside the {self.name} table's "
+                                     f"{low:g} to {high:g} {unit}")
+            point.append(scale(min(max(value, low), high)))
+
+        cells, fractions = [], []
+        for axis, value in zip(self._lists, point):
+            cell = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            cells.append(cell)
+            fractions.append((value - axis[cell]) / (axis[cell + 1] - axis[cell]))
+
+        def interpolate(name: str) -> float:
+            grid = self._logarithms[name]
+            total = 0.0
+            for i, j, k in CELL_CORNERS:
+                weight = ((fractions[0] if i else 1 - fractions[0]) * (fractions[1] if j else 1 - fractions[1])
+                          * (fractions[2] if k else 1 - fractions[2]))
+                total += weight * float(grid[cells[0] + i, cells[1] + j, cells[2] + k])
+            return total
+
+        if quantity == "gm_id":
+            return math.exp(interpolate("gm") - interpolate("id"))
+        return math.exp(interpolate(quantity))
+
+    def _trilinear(self, points):
+        """Linear interpolation in the three axes, as a function of the quantity.
+
+        This is scipy's RegularGridInterpolator written out: the sizer asks for single
+        points tens of thousands of times, and the general interpolator spends most of
+        each call on checking its arguments."""
+        cells, fractions = [], []
+        for axis, value in zip(self._axes, points):
+            cell = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2)
+            cells.append(cell)
+            fractions.append((value - axis[cell]) / (axis[cell + 1] - axis[cell]))
+
+        def interpolate(quantity: str) -> np.ndarray:
+            grid = self._logarithms[quantity]
+            total = 0.0
+            for corner in CELL_CORNERS:
+                weight = 1.0
+                for step, fraction in zip(corner, fractions):
+                    weight = weight * (fraction if step else 1 - fraction)
+                total = total + weight * grid[cells[0] + corner[0], cells[1] + corner[1], cells[2] + corner[2]]
+            return total
+
+        return interpolate
 
     def vgs_for_gm_id(self, gm_id: float, length: float, vds: float) -> float:
         """VGS at which the device reaches gm_id in 1/V, on the strong-inversion side of gm/ID's peak."""
@@ -208,10 +268,17 @@ def _cached(file: Path, device: str, corner: str) -> Table:
     return read(file, device, corner)
 
 
-def table(device: str, corner: str, folder: Path = TABLES) -> Table:
+@lru_cache(maxsize=None)
+def _located(device: str, corner: str, folder: Path, directory: str) -> Table:
     _device(device)
     _corner(corner)
-    return _cached(path(Path(folder).resolve(), device, corner), device, corner)
+    return _cached(path(Path(directory, folder).resolve(), device, corner), device, corner)
+
+
+def table(device: str, corner: str, folder: Path = TABLES) -> Table:
+    # The sizer asks for a table some tens of thousands of times, so the resolved
+    # path is remembered for each working directory.
+    return _located(device, corner, Path(folder), os.getcwd())
 
 
 def lookup(device: str, corner: str, quantity: str, length, vgs, vds, folder: Path = TABLES):

@@ -529,6 +529,19 @@ def nearest_code(spec: Spec, sizes: Sizes, amplitude: float, wiring: dict, table
     return closest([point.frequency for point in codes], spec.output_frequency), codes
 
 
+def first_codes(sized: Sized) -> dict:
+    """The code whose DAC width lies nearest the width that each corner and amplitude needs,
+    where the trim search starts."""
+    sizes = sized.sizes
+    top = 2 ** sizes.trim_bits - 1
+    codes = {}
+    for key, needed in sized.needed_widths.items():
+        corner, amplitude = key.split("@")
+        steps = (needed - width(sizes.dac_base)) / width(sizes.dac_unit)
+        codes.setdefault(corner, {})[amplitude] = min(top, max(0, round(steps)))
+    return codes
+
+
 def predictions(spec: Spec, sizes: Sizes, wiring: dict, tables=gmid.TABLES) -> dict:
     """The figures at tt that the prediction tests hold against ngspice."""
     free = [operate(spec, sizes, "tt", code, 0.0, wiring, tables) for code in range(2 ** spec.trim_bits)]
@@ -559,6 +572,7 @@ def record(spec: Spec, tables=gmid.TABLES) -> tuple[Sizes, dict]:
         "corner": "tt",
         "schematic": predictions(spec, sized.sizes, NO_WIRING, tables),
         "laid_out": predictions(spec, sized.sizes, WIRING, tables),
+        "first_codes": first_codes(sized),
         "area_um2": round(area(sized.sizes), 1),
         "dac_width_needed_um": {key: round(value, 2) for key, value in sized.needed_widths.items()},
         "notes": sized.notes,

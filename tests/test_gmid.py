@@ -379,6 +379,19 @@ def test_an_array_lookup_refuses_any_point_outside():
         table.lookup("id", 0.5, 0.3, float("nan"))
 
 
+@pytest.mark.parametrize("device", (NFET, PFET))
+def test_a_point_in_floats_reads_as_the_same_point_in_an_array(device):
+    table = built(device, "ss_cold")
+    rng = np.random.default_rng(3)
+    lengths = np.exp(rng.uniform(np.log(table.lengths[0]), np.log(table.lengths[-1]), 200))
+    vgs = rng.uniform(table.vgs[0], table.vgs[-1], 200)
+    vds = np.exp(rng.uniform(np.log(table.vds[0]), np.log(table.vds[-1]), 200))
+    for quantity in (*gmid.QUANTITIES, "gm_id"):
+        together = table.lookup(quantity, lengths, vgs, vds)
+        alone = [table.lookup(quantity, float(l), float(v), float(d)) for l, v, d in zip(lengths, vgs, vds)]
+        assert together == pytest.approx(alone, rel=1e-12)
+
+
 # VGS for a gm/ID
 
 @pytest.mark.parametrize("device, length", [(NFET, 0.42), (PFET, 0.65)])

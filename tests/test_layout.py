@@ -500,3 +500,17 @@ def test_sized_block_stays_inside_the_core_area(built_sized):
     layout.read(str(gds))
     outline = layout.top_cell().bbox()
     assert outline.width() * outline.height() / 1e6 <= core_area_limit()
+
+
+def test_ring_pads_cover_every_contact_and_keep_their_spacing():
+    # every ring length from 1.5 to 12 um in 5 nm steps, so that each end meets its pads at every offset
+    for length in range(1500, 12000, 5):
+        drawing = draw.Drawing()
+        drawing.ring(0, 0, length, 3000, rules.NSDM)
+        region = db.Region([db.Box(*box) for box in drawing.shapes[rules.LI]]).merged()
+        contacts = db.Region([db.Box(*box) for box in drawing.shapes[rules.LICON]])
+        assert (contacts - region).is_empty(), length
+
+        # li.1 and li.3, 0.17 um
+        assert region.width_check(170).is_empty(), length
+        assert region.space_check(170).is_empty(), length

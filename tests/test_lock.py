@@ -232,11 +232,12 @@ def test_a_run_that_ends_early_fails(tmp_path):
 def test_deck_enables_antiphase_injection_late(tmp_path):
     netlist = tmp_path / "doubler.spice"
     netlist.write_text(".subckt doubler VDDC VDDO VSS INP INN IBIAS TRIM0 TRIM1 TRIM2 LOP LON\n.ends\n")
-    text = lock.deck(netlist, "ss", -20, 5, 0.2, 190e6, 200e-9, 50e-12, 20e-9)
+    text = lock.deck(netlist, ngspice.header("ss", -20), 5, 0.2, 190e6, 200e-9, 50e-12, 20e-9)
     assert "sin(0.5 0.2 190000000.0 2e-08)" in text
     assert "sin(0.5 -0.2 190000000.0 2e-08)" in text
     assert ".option klu" in text
     assert "tran 5e-11 2e-07 0 5e-11" in text
+    assert "save v(lop) v(lon)" in text
     assert " ss\n.temp -20\n" in text
     assert [line for line in text.splitlines() if line.startswith("vtrim")] == [
         "vtrim0 trim0 0 pwl(0 0 2e-09 1.0)",
@@ -250,12 +251,12 @@ def test_deck_refuses_a_code_outside_three_bits(tmp_path, code):
     netlist = tmp_path / "doubler.spice"
     netlist.write_text("")
     with pytest.raises(ValueError, match="trim code"):
-        lock.deck(netlist, "tt", 27, code, 0.1, 200e6, 200e-9, 50e-12, 20e-9)
+        lock.deck(netlist, ngspice.header("tt", 27), code, 0.1, 200e6, 200e-9, 50e-12, 20e-9)
 
 
 def test_deck_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(FileNotFoundError):
-        lock.deck(tmp_path / "absent.spice", "tt", 27, 4, 0.1, 200e6, 200e-9, 50e-12, 20e-9)
+        lock.deck(tmp_path / "absent.spice", ngspice.header("tt", 27), 4, 0.1, 200e6, 200e-9, 50e-12, 20e-9)
 
 
 def test_run_many_keeps_the_order_of_its_points(tmp_path, monkeypatch):
@@ -297,7 +298,7 @@ def test_core_current_agrees_with_ngspice_average(netlist, tmp_path):
     assert result.core_ua == pytest.approx(result.ngspice_core_ua, rel=0.01)
     assert 20 < result.core_ua < 250
     assert result.cpu_seconds > 0
-    assert set(result.figures()) == {"locked", "output_mhz", "ring_mhz", "core_ua", "tlock_ns",
+    assert set(result.figures()) == {"locked", "output_mhz", "ring_mhz", "core_ua", "tlock_ns", "spur_dbc",
                                      "duty_lop", "duty_lon", "vr", "cpu_seconds"}
 
 
@@ -320,6 +321,46 @@ def test_a_stop_time_with_rounding_noise_reads_the_whole_window(tmp_path, monkey
 
 
 def test_stop_time_leaves_the_allowance_and_the_window():
-    # 20 ns off, 100 ns to lock, then 16 periods of 5 ns
-    assert lock.stop_time(200e6) == pytest.approx(200e-9)
-    assert lock.stop_time(160e6, 300e-9) == pytest.approx(420e-9)
+    # 20 ns off, 100 ns to lock, then 20 periods of 5 ns for the spur
+    assert lock.stop_time(200e6) == pytest.approx(220e-9)
+    assert lock.stop_time(160e6, 300e-9) == pytest.approx(445e-9)
+
+
+@pytest.mark.parametrize("klu", [True, False])
+def test_deck_names_its_solver(tmp_path, klu):
+    netlist = tmp_path / "doubler.spice"
+    netlist.write_text(".subckt doubler\n.ends\n")
+    text = lock.deck(netlist, ngspice.header("tt", 27), 2, 0.1, 200e6, 220e-9, 20e-12, 20e-9, klu=klu)
+    assert (".option klu" in text) is klu
+
+
+def test_a_header_file_stands_in_for_the_process_and_temperature(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(deck, folder, expect):
+        seen["deck"] = deck
+        raise lock.ngspice.NgspiceError("stopped before simulation")
+
+    netlist, header = tmp_path / "doubler.spice", tmp_path / "header.spice"
+    netlist.write_text(".subckt doubler\n.ends\n")
+    header.write_text(".temp 85\n")
+    monkeypatch.setattr(lock.ngspice, "run", fake_run)
+    with pytest.raises(lock.ngspice.NgspiceError):
+        lock.run(netlist, tmp_path / "run", header=header, supply=0.9)
+    assert f".include {header}\n" in seen["deck"] and ".lib" not in seen["deck"]
+    assert "vddc vddc 0 pwl(0 0 2e-09 0.9)" in seen["deck"]
+
+
+def test_a_stop_is_rounded_to_the_nine_digits_that_wrdata_writes(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(deck, folder, expect):
+        seen["deck"] = deck
+        raise lock.ngspice.NgspiceError("stopped before simulation")
+
+    netlist = tmp_path / "doubler.spice"
+    netlist.write_text(".subckt doubler\n.ends\n")
+    monkeypatch.setattr(lock.ngspice, "run", fake_run)
+    with pytest.raises(lock.ngspice.NgspiceError):
+        lock.run(netlist, tmp_path / "run", fin=188e6)
+    assert "tran 1e-10 2.26382979e-07 0 1e-10" in seen["deck"]

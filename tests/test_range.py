@@ -4,7 +4,7 @@ import pytest
 from cedil import ngspice
 from cedil.benches import lock
 from cedil.benches.range import (
-    RESOLUTION, RangeError, check_prediction, measure, simulated_locks,
+    RESOLUTION, RangeError, check_prediction, measure, simulated_locks, sweep,
 )
 
 CENTRE = 200e6
@@ -177,3 +177,53 @@ def test_simulated_locks_hands_each_batch_to_run_many(tmp_path, monkeypatch):
     assert calls[0][1][1] == {"process": "ss", "temp": 85, "code": 6, "vinj": 0.2, "fin": 210e6,
                               "stop": 150e-9}
     assert all(call[3] == 2 for call in calls)
+
+
+# the sweep, then bisection, that the range bench uses
+
+def test_sweep_against_a_hand_calculation():
+    """Steps of 8 MHz from 200 MHz: 192 and 208 lock, 184 and 216 do not, and five
+    bisections a side take each 8 MHz bracket to 0.25 MHz.
+
+    Edges at 187 and 211.5 MHz read 187.0 and 211.5 MHz, which is 12.29 %."""
+    locks = FakeLocks(187e6, 211.5e6)
+    found = sweep(locks, CENTRE, 8e6, 80e6)
+    assert (found.f_low, found.f_high) == (187e6, 211.5e6)
+    assert found.lock_pct == pytest.approx(200 * 24.5 / 398.5, abs=1e-9)
+    assert [len(batch) for batch in locks.batches] == [2, 2] + [2] * 5
+    assert found.runs == 14 and found.low_bounded and found.high_bounded
+
+
+@pytest.mark.parametrize("low, high", [(191.3e6, 247.9e6), (153.2e6, 208.6e6)])
+def test_sweep_edges_lie_within_resolution_of_the_true_ones(low, high):
+    found = sweep(FakeLocks(low, high), CENTRE, 10e6, 80e6)
+    assert low <= found.f_low < low + RESOLUTION
+    assert high - RESOLUTION < found.f_high <= high
+
+
+def test_sweep_stops_a_side_at_its_first_failure_and_keeps_the_other_going():
+    locks = FakeLocks(195e6, 235e6)
+    sweep(locks, CENTRE, 10e6, 80e6)
+    assert locks.batches[:4] == [[190e6, 210e6], [220e6], [230e6], [240e6]]
+
+
+def test_sweep_ends_the_band_at_a_hole_rather_than_jumping_it():
+    def locks(frequencies):
+        return [not (205e6 <= frequency <= 212e6) and 150e6 <= frequency <= 250e6 for frequency in frequencies]
+
+    found = sweep(locks, CENTRE, 10e6, 80e6)
+    assert 205e6 - RESOLUTION < found.f_high < 205e6
+
+
+@pytest.mark.parametrize("reach, bounded", [(40e6, False), (50e6, True)])
+def test_sweep_marks_a_side_that_locks_at_its_reach_unbounded(reach, bounded):
+    found = sweep(FakeLocks(100e6, 245e6), CENTRE, 10e6, reach)
+    assert (found.f_low, found.low_bounded) == (CENTRE - reach, False)
+    assert found.high_bounded is bounded
+    assert found.f_high == pytest.approx(CENTRE + reach) if not bounded else 245e6 - RESOLUTION < found.f_high
+
+
+@pytest.mark.parametrize("step, reach", [(0.0, 80e6), (90e6, 80e6), (10e6, 250e6)])
+def test_sweep_refuses_a_step_or_reach_that_does_not_fit(step, reach):
+    with pytest.raises(RangeError):
+        sweep(FakeLocks(180e6, 220e6), CENTRE, step, reach)

@@ -107,3 +107,11 @@ def test_devices_that_the_model_uses_are_whole_units(sizes):
                  "reference", "replica_feed", "dac_base", "dac_unit"):
         part = getattr(sizes, name)
         assert isinstance(part, Fet) and part.w == sizer.UNIT and part.m >= 1, name
+
+
+@pytest.mark.parametrize("needed, code", [(62.0, 0), (70.9, 0), (71.1, 1), (187.0, 7), (40.0, 0), (300.0, 7)])
+def test_first_code_lies_nearest_the_needed_width(sizes, needed, code):
+    # a base of 31 units and a unit leg of 9, each unit 2 um wide: codes step by 18 um from 62 um
+    sizes = replace(sizes, dac_base=sizer.fet(31, 0.5), dac_unit=sizer.fet(9, 0.5))
+    sized = sizer.Sized(sizes, {"tt@0.1": needed, "ss_cold@0.2": 62.0 + 18.0 * 3}, [])
+    assert sizer.first_codes(sized) == {"tt": {"0.1": code}, "ss_cold": {"0.2": 3}}

@@ -63,3 +63,27 @@ def table(rows: list[Row]) -> str:
     lines += [f"| {row.figure} | {row.predicted:.1f} | {row.simulated:.1f} | {100 * row.error:+.0f}% |"
               for row in rows]
     return "\n".join(lines)
+
+
+# The lock bench runs with KLU and a 100 ps largest step. This holds one run against
+# ngspice's default solver at a 20 ps step.
+REFERENCE = {"klu": False, "step": 20e-12}
+BENCH = {"klu": True, "step": lock.STEP}
+
+
+def step_check(netlist: Path, runs: Path, code: int, vinj: float, input_frequency: float) -> str:
+    """The bench's setting beside the reference at tt, as a table."""
+    points = [dict(setting, code=code, vinj=vinj, fin=input_frequency) for setting in (REFERENCE, BENCH)]
+    reference, bench = lock.run_many(netlist, points, runs, jobs=2)
+    rows = [("locked", "{:d}", lambda result: int(result.locked)),
+            ("core_ua", "{:.3f}", lambda result: result.core_ua),
+            ("spur_dbc", "{:.2f}", lambda result: result.spur_dbc),
+            ("tlock_ns", "{:.0f}", lambda result: result.tlock_ns),
+            ("duty of LOP (%)", "{:.2f}", lambda result: 100 * result.duty_lop),
+            ("duty of LON (%)", "{:.2f}", lambda result: 100 * result.duty_lon),
+            ("largest phase drift (of an output period)", "{:.4f}",
+             lambda result: max(result.lock.even_drift, result.lock.odd_drift)),
+            ("CPU s", "{:.1f}", lambda result: result.cpu_seconds)]
+    lines = ["| Figure | Sparse, 20 ps | KLU, 100 ps |", "| --- | --- | --- |"]
+    lines += [f"| {name} | {form.format(read(reference))} | {form.format(read(bench))} |" for name, form, read in rows]
+    return "\n".join(lines)

@@ -2,7 +2,8 @@
 
 The supplies ramp from zero with every node discharged, the ring runs free until the
 injection starts at the enable time, and the output is judged over the last 16 input
-periods. Batches of points run in parallel, one run folder and one ngspice process a point."""
+periods. The spur is read over the last 20. Batches of points run in parallel, one run
+folder and one ngspice process a point."""
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from cedil import ngspice
-from cedil.benches import transient, waveform
+from cedil.benches import spectrum, transient, waveform
 
 SUPPLY = 1.0
 REFERENCE = 5e-6
@@ -20,10 +21,11 @@ RAMP = transient.RAMP
 WINDOW_PERIODS = 16
 ENABLE = 20e-9  # s, injection held off after power-up
 LOCK_ALLOWANCE = 100e-9  # s, the specification's lock time
+STEP = 100e-12  # s, the largest time step (doc/benches.md)
 FREQUENCY_SPAN = 50e-9
 PROBES = ("lop", "lon", "xdut.a1", "xdut.b1", "xdut.a3", "xdut.b3", "xdut.vr")
 COLUMNS = 2 * (len(PROBES) + 1)
-PARAMETERS = ("process", "temp", "code", "vinj", "fin", "stop", "step", "enable")
+PARAMETERS = ("process", "temp", "code", "vinj", "fin", "stop", "step", "enable", "header", "supply", "klu")
 
 
 @dataclass(frozen=True)
@@ -33,6 +35,7 @@ class Result:
     ring_mhz: float
     core_ua: float
     tlock_ns: float
+    spur_dbc: float
     duty_lop: float
     duty_lon: float
     vr: float
@@ -48,6 +51,7 @@ class Result:
             "ring_mhz": self.ring_mhz,
             "core_ua": self.core_ua,
             "tlock_ns": self.tlock_ns,
+            "spur_dbc": self.spur_dbc,
             "duty_lop": self.duty_lop,
             "duty_lon": self.duty_lon,
             "vr": self.vr,
@@ -55,8 +59,9 @@ class Result:
         }
 
 
-def deck(netlist: Path, process: str, temp: float, code: int, vinj: float, fin: float,
-         stop: float, step: float, enable: float) -> str:
+def deck(netlist: Path, models: str, code: int, vinj: float, fin: float, stop: float, step: float,
+         enable: float, supply: float = SUPPLY, klu: bool = True) -> str:
+    """The lock transient; models holds the model and temperature lines."""
     if code not in range(8):
         raise ValueError(f"trim code {code!r} is not one of 0 to 7")
     if fin <= 0 or vinj < 0 or step <= 0 or stop <= WINDOW_PERIODS / fin:
@@ -66,15 +71,15 @@ def deck(netlist: Path, process: str, temp: float, code: int, vinj: float, fin: 
     if not netlist.is_file():
         raise FileNotFoundError(f"no netlist at {netlist}")
 
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP} {SUPPLY * ((code >> bit) & 1)})"
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP} {supply * ((code >> bit) & 1)})"
                       for bit in range(3))
     probes = " ".join(f"v({name})" for name in PROBES)
     window = stop - WINDOW_PERIODS / fin
     return f"""* doubler lock transient, injection enabled at {enable:g} s
-{ngspice.header(process, temp)}.include {netlist}
-.option klu
-vddc vddc 0 pwl(0 0 {RAMP} {SUPPLY})
-vddo vddo 0 pwl(0 0 {RAMP} {SUPPLY})
+{models}.include {netlist}
+{".option klu" if klu else "* Sparse 1.3, the default solver"}
+vddc vddc 0 pwl(0 0 {RAMP} {supply})
+vddo vddo 0 pwl(0 0 {RAMP} {supply})
 iref ibias 0 {REFERENCE}
 {trims}
 vinp inp 0 dc 0.5 sin(0.5 {vinj} {fin} {enable})
@@ -83,6 +88,7 @@ cp lop 0 {LOAD}
 cn lon 0 {LOAD}
 xdut vddc vddo 0 inp inn ibias trim0 trim1 trim2 lop lon doubler
 .control
+save {probes} i(vddc)
 tran {step} {stop} 0 {step}
 wrdata waves.txt {probes} i(vddc)
 meas tran core_average avg i(vddc) from={window} to={stop}
@@ -168,7 +174,8 @@ def _recent_mhz(edges, stop: float) -> float:
     return float(waveform.frequency(recent)) / 1e6 if len(recent) >= 2 else float("nan")
 
 
-def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: float) -> Result:
+def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: float,
+            supply: float = SUPPLY) -> Result:
     time, waves = read_waves(folder / "waves.txt")
     if abs(time[-1] - stop) > 1e-6 * stop:
         raise waveform.WaveformError(f"{folder / 'waves.txt'} ends at {time[-1]:g} s, not at {stop:g} s")
@@ -191,14 +198,20 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
     if locked and enable < stop:
         settling = lock_time(output_edges, input_period, enable, stop)
 
+    # spur over the last 20 input periods of a locked run
+    spur = float("nan")
+    if locked:
+        spur = spectrum.worst_spur_dbc(time, waves["lop"], waves["lon"], fin, stop)
+
     return Result(
         locked=locked,
         output_mhz=_recent_mhz(output_edges, stop),
         ring_mhz=_recent_mhz(ring_edges, stop),
         core_ua=-1e6 * window_mean(time, waves["i(vddc)"], start, stop),
         tlock_ns=1e9 * settling,
-        duty_lop=duty(time, waves["lop"], SUPPLY / 2, start, stop),
-        duty_lon=duty(time, waves["lon"], SUPPLY / 2, start, stop),
+        spur_dbc=spur,
+        duty_lop=duty(time, waves["lop"], supply / 2, start, stop),
+        duty_lon=duty(time, waves["lon"], supply / 2, start, stop),
         vr=window_mean(time, waves["xdut.vr"], start, stop),
         cpu_seconds=cpu_seconds,
         lock=lock,
@@ -207,18 +220,25 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
 
 
 def stop_time(fin: float, allowance: float = LOCK_ALLOWANCE) -> float:
-    """A run's length that leaves the allowance after the enable, then the lock test's window."""
-    return ENABLE + allowance + WINDOW_PERIODS / fin
+    """A run's length that leaves the allowance after the enable, then the spur's window,
+    whose last 16 input periods are the lock test's."""
+    return ENABLE + allowance + spectrum.SPUR_PERIODS / fin
 
 
 def run(netlist: Path, folder: Path, process="tt", temp=27.0, code=4, vinj=0.1, fin=200e6,
-        stop=200e-9, step=50e-12, enable=ENABLE) -> Result:
-    # ngspice ends the waveform at the stop time as printed, so a sum such as
-    # 4.000000000000001e-07 must not reach past it
-    stop, enable = float(f"{stop:.9e}"), float(f"{enable:.9e}")
-    simulation = ngspice.run(deck(netlist, process, temp, code, vinj, fin, stop, step, enable), folder,
+        stop=None, step=STEP, enable=ENABLE, header: Path | None = None, supply=SUPPLY, klu=True) -> Result:
+    """One lock run. A header file, such as the one that signoff writes, stands in for
+    the process and temperature."""
+    if stop is None:
+        stop = stop_time(fin)
+    models = ngspice.header(process, temp) if header is None else f".include {Path(header).resolve()}\n"
+
+    # ngspice ends the waveform at the stop time as printed and wrdata writes nine
+    # digits, so the stop is rounded to those before the windows are laid from it
+    stop, enable = float(f"{stop:.8e}"), float(f"{enable:.8e}")
+    simulation = ngspice.run(deck(netlist, models, code, vinj, fin, stop, step, enable, supply, klu), folder,
                              expect=("finished", "core_average"))
-    result = analyse(folder, fin, stop, enable, simulation.cpu_seconds)
+    result = analyse(folder, fin, stop, enable, simulation.cpu_seconds, supply)
     return replace(result, ngspice_core_ua=-1e6 * simulation.figures["core_average"])
 
 

@@ -123,6 +123,45 @@ def measure(locks: Locks, centre: float, lowest: float, highest: float,
     )
 
 
+def sweep(locks: Locks, centre: float, step: float, reach: float,
+          resolution: float = RESOLUTION) -> Range:
+    """Edges of the band around a centre already known to lock: a sweep outward in equal
+    steps to the first point on each side that does not lock, then a bisection of that step.
+
+    The sweep comes first so that a hole near the centre ends the band there rather than
+    being jumped by the bisection. A side that still locks at reach from the centre is
+    reported there and marked unbounded."""
+    if not 0 < step <= reach < centre:
+        raise RangeError(f"sweep step {step:g} Hz and reach {reach:g} Hz do not fit a centre of {centre:g} Hz")
+    if not resolution > 0:
+        raise RangeError(f"resolution {resolution:g} Hz must be positive")
+
+    # each side as [last that locks, first that does not], the second None while open
+    low, high = [centre, None], [centre, None]
+    runs = 0
+    for count in range(1, int(reach / step + 1e-9) + 1):
+        open_sides = [(side, sign) for side, sign in ((low, -1), (high, 1)) if side[1] is None]
+        if not open_sides:
+            break
+        points = [centre + sign * count * step for _, sign in open_sides]
+        for (side, _), point, answer in zip(open_sides, points, _judge(locks, points)):
+            side[0 if answer else 1] = point
+        runs += len(points)
+
+    # bisection of each closed side
+    while True:
+        narrowing = [side for side in (low, high) if side[1] is not None and abs(side[1] - side[0]) > resolution]
+        if not narrowing:
+            break
+        middles = [(side[0] + side[1]) / 2 for side in narrowing]
+        for side, middle, answer in zip(narrowing, middles, _judge(locks, middles)):
+            side[0 if answer else 1] = middle
+        runs += len(narrowing)
+
+    return Range(f_low=low[0], f_high=high[0], low_bounded=low[1] is not None,
+                 high_bounded=high[1] is not None, runs=runs)
+
+
 def check_prediction(locks: Locks, predicted_low: float, predicted_high: float,
                      tolerance: float) -> Prediction:
     """Whether the true edges lie within a relative tolerance of the predicted ones, in four runs.

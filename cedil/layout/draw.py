@@ -53,28 +53,47 @@ class Drawing:
         self.centred(rules.MET4, x, y, high, high)
 
     def ring(self, left, bottom, right, top, implant):
-        """Tap ring with contacts up to met1; the outline is the outer edge of the tap."""
+        """Tap ring with contacts up to met1; the outline is the outer edge of the tap.
+
+        The long sides carry local interconnect only as a pad under each contact. A local
+        interconnect rail there would carry next to nothing beside the met1, but the
+        resistance extraction makes it one more chain of resistors, rung to the tap and the
+        met1 at every contact, and every lock run pays for that chain."""
         width = rules.RING_WIDTH
-        sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
-                 (left, bottom, left + width, top), (right - width, bottom, right, top)]
+        long_sides = [(left, bottom, right, bottom + width), (left, top - width, right, top)]
+        short_sides = [(left, bottom, left + width, top), (right - width, bottom, right, top)]
         grow = rules.IMPLANT_OVERLAP
-        for side in sides:
-            for layer in (rules.TAP, rules.LI, rules.MET1):
+        for side in long_sides + short_sides:
+            for layer in (rules.TAP, rules.MET1):
                 self.box(layer, *side)
+            if side in short_sides:
+                self.box(rules.LI, *side)
         self.box(implant, left - grow, bottom - grow, right + grow, bottom + width + grow)
         self.box(implant, left - grow, top - width - grow, right + grow, top + grow)
         self.box(implant, left - grow, bottom - grow, left + width + grow, top + grow)
         self.box(implant, right - width - grow, bottom - grow, right + grow, top + grow)
 
         pitch, half = rules.CONTACT_PITCH, width // 2
+        along = range(left + half, right - half + 1, pitch)
         points = []
         for y in (bottom + half, top - half):
-            points += [(x, y) for x in range(left + half, right - half + 1, pitch)]
+            points += [(x, y) for x in along]
         for x in (left + half, right - half):
             points += [(x, y) for y in range(bottom + half + pitch, top - half - pitch + 1, pitch)]
         for x, y in points:
             self.centred(rules.LICON, x, y, rules.LICON_SIZE, rules.LICON_SIZE)
             self.centred(rules.MCON, x, y, rules.MCON_SIZE, rules.MCON_SIZE)
+
+        # A pad that would come closer than the spacing to a short side joins it instead.
+        reach, space = rules.LI_PAD // 2, rules.LI_SPACE
+        inner = max(x + reach for x in along if x - reach < left + width + space)
+        outer = min(x - reach for x in along if x + reach > right - width - space)
+        for y in (bottom + half, top - half):
+            self.box(rules.LI, left, y - half, inner, y + half)
+            self.box(rules.LI, outer, y - half, right, y + half)
+            for x in along:
+                if inner + space <= x - reach and x + reach <= outer - space:
+                    self.centred(rules.LI, x, y, rules.LI_PAD, width)
 
 
 @dataclass

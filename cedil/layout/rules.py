@@ -83,6 +83,10 @@ FAR_BAR_WIDTH = 220
 # Taps, rings and wells
 RING_WIDTH = 500
 CONTACT_PITCH = 500
+# Pads of local interconnect under the contacts of a ring's long sides, at the contact pitch,
+# leave the least spacing of the layer between them.
+LI_PAD = 330
+LI_SPACE = 170
 IMPLANT_OVERLAP = 125
 DIFF_TO_RING = 600
 NTAP_INSIDE = 500

@@ -43,10 +43,13 @@ python3 -m cedil check specs/wake-rx-400.yaml
 
 which prints a one-line summary, or the field in error and exits with status 2.
 
-`make smoke` asks signoff for the extracted netlist of the built block and runs
-one 200 ns power-up transient of it at tt, at the trim code that the sizer
-predicts for the laid-out block, and `make signoff` runs the full
-sign-off of wake-rx-400. The injector margins and the power-up of the rings at
+`make signoff` runs the full sign-off of wake-rx-400. Its lock and range
+benches are Cedil's own, run by signoff on the extracted netlist as
+`python3 -m cedil bench lock` and `python3 -m cedil bench range`, once for
+each corner, amplitude and mismatch sample; `doc/benches.md` describes them
+and gives their figures. `make smoke` asks signoff for the extracted netlist
+of the built block and runs one 200 ns power-up transient of it at tt, at the
+trim code that the sizer predicts for the laid-out block. The injector margins and the power-up of the rings at
 all nine corners are printed by
 
 ```
@@ -54,6 +57,13 @@ python3 -m cedil margins build/wake-rx-400
 ```
 
 The first-cut report in `doc/` gives the figures of these runs.
+
+The lock bench's solver and time step are held against ngspice's default
+solver at a 20 ps step by
+
+```
+python3 -m cedil steps build/extracted/doubler.spice
+```
 
 The sizer's predictions at tt are held against ngspice by the tests, and are
 printed beside a fresh set of runs, edges of the locking range found by
@@ -85,4 +95,4 @@ describes.
 | `specs/` | block specifications in YAML |
 | `signoff/` | sign-off configuration, limits and the list of pending items |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/`, copies of the paper's tables in `tests/fixtures/` and planted faults in `tests/faults/` |
-| `doc/` | the first-cut report, the sizer report, the equations, the gm/ID tables and the review table |
+| `doc/` | the first-cut report, the sizer report, the bench report, the equations, the gm/ID tables and the review table; `doc/figures/` holds the plot of a locked run with the script that draws it (`pip install '.[plot]'`) |
