@@ -52,6 +52,18 @@ RING_PHASE_SLOPE = 0.72
 MIM_DENSITY = 2e-15  # F/um2 of cap_mim_m3_1
 MIRROR_LENGTH = 0.5
 RING_SHARE = 0.75  # of the wiring, the least own capacitance of a ring node
+
+# Each latch inverter fights its node's edge until the other ring's node crosses, so the
+# latches are kept at a sixth of the ring. At a third, the extracted block at ss, -20 C
+# needed VR within 30 mV of VDDC for 400 MHz and no trim code reached it.
+LATCH_SHARE = 1 / 6
+
+# The extracted rings need more VR for 400 MHz than the charge model gives, by about
+# 20 mV at tt and 40 mV at ss, -20 C, the corner that sets the top code. There the DAC
+# legs sit in triode and that error halves their current, so the DAC's current per um
+# is read this much closer to VDDC.
+DAC_HEADROOM_ALLOWANCE = 0.03  # V
+
 DESIGN_MARGIN = 4 / 3  # on the specification's locking range, for the model's own error
 MOST_INJECTOR_UNITS = 12
 PMOS_SHARE = 0.5  # quiescent current of the PMOS pair over the NMOS pair's
@@ -321,9 +333,8 @@ def ring_sizes(spec: Spec, tables) -> tuple[Fet, Fet, Fet, Fet]:
             break
         count += 1
 
-    # latches at a third of the ring, so that they hold antiphase without setting the pace
-    latch_n = Fet(round(max(NFET_MIN_WIDTH, width(ring_n) / 3), 2), n_length)
-    latch_p = Fet(round(width(ring_p) / 3, 2), p_length)
+    latch_n = Fet(round(max(NFET_MIN_WIDTH, LATCH_SHARE * width(ring_n)), 2), n_length)
+    latch_p = Fet(round(LATCH_SHARE * width(ring_p), 2), p_length)
     return ring_n, ring_p, latch_n, latch_p
 
 
@@ -377,7 +388,8 @@ def needed_width(spec: Spec, sizes: Sizes, corner: str, amplitude: float, wiring
     returned_p = mirror_current(spec, sizes, sizes.return_p, spec.vddc - node, point, corner, tables)
     returned_n = return_n_current(sizes, point, node, corner, tables)
     dac = current - (returned_p - injected_n.dc) - (injected_p.dc - returned_n)
-    per_um = mirror_current(spec, sizes, Fet(1.0, sizes.dac_base.l), spec.vddc - vr, point, corner, tables)
+    headroom = spec.vddc - vr - DAC_HEADROOM_ALLOWANCE
+    per_um = mirror_current(spec, sizes, Fet(1.0, sizes.dac_base.l), headroom, point, corner, tables)
     return dac / per_um
 
 
@@ -421,13 +433,17 @@ def size(spec: Spec, tables=gmid.TABLES) -> Sized:
     mirror = fet(1, MIRROR_LENGTH)
     replica_n, replica_p = fet(1, 0.15), fet(2, ring_p.l)
     small_p = Fet(0.84, ring_p.l)
+
+    # A trim switch passes IBIAS, near 0.41 V at tt, where a minimum nfet barely conducts
+    # and the pfet is off. At minimum size a leg's gate settled with a 30 ns time constant
+    # after power-up and set the lock time, so each switch device is one 2 um unit.
     base = Sizes(
         ring_n=ring_n, ring_p=ring_p, latch_n=latch_n, latch_p=latch_p,
         injector_n=replica_n, injector_p=replica_p, replica_n=replica_n, replica_p=replica_p,
         replica_feed=mirror, replica_sink=replica_n, return_n=replica_n, return_p=mirror,
         reference=mirror, dac_base=fet(16, MIRROR_LENGTH), dac_unit=fet(1, MIRROR_LENGTH),
         trim_inverter_n=Fet(NFET_MIN_WIDTH, 0.15), trim_inverter_p=small_p,
-        switch_n=Fet(NFET_MIN_WIDTH, 0.15), switch_p=small_p, pullup=small_p,
+        switch_n=fet(1, 0.15), switch_p=fet(1, ring_p.l), pullup=small_p,
         buffer_first_n=first_n, buffer_first_p=first_p, buffer_second_n=second_n, buffer_second_p=second_p,
         coupling_cap_side=10.0, bias_resistor_length=20.0, buffer_cap_side=5.0, buffer_resistor_length=20.0,
         trim_bits=spec.trim_bits)

@@ -138,8 +138,11 @@ def test_range_bench_sweeps_a_quarter_of_the_predicted_band(tmp_path, monkeypatc
     assert figures["lock_pct"] == pytest.approx(200 * 39.7 / 400.1, abs=0.15)
     assert (figures["code"], figures["predicted_pct"], figures["runs"]) == (3, 16.0, len(calls))
 
-    # every run enables the injection late, as the lock bench does
-    assert timing == [{}] * len(calls)
+    # every run enables the injection late, as the lock bench does; the sweep's runs end
+    # with the lock test's window
+    assert timing[0] == {}
+    assert timing[1] == {"stop": pytest.approx(120e-9 + 16 / 192e6)}
+    assert all(set(rest) == {"stop"} for rest in timing[1:])
 
 
 @pytest.mark.parametrize("text", ['{"laid_out": {}}', '{"laid_out": {"free_running_mhz": ["fast"]}}', "{not json"])

@@ -136,10 +136,13 @@ def range_bench(setting: Setting, spec: Spec, predicted: Path) -> list[tuple[str
     results = []
     batches = iter(range(1000))
 
-    # Each point is a lock run as the trim search's. With the injection on from power-up
-    # instead, the bias was still settling after 100 ns and no point locked.
+    # Each point is a lock run as the trim search's, less the four input periods that only
+    # the spur needs. With the injection on from power-up instead, the bias was still
+    # settling after 100 ns and no point locked.
     def locks(frequencies: list[float]) -> list[bool]:
-        points = [dict(setting.bench, code=found.code, fin=frequency) for frequency in frequencies]
+        points = [dict(setting.bench, code=found.code, fin=frequency,
+                       stop=lock.ENABLE + lock.LOCK_ALLOWANCE + lock.WINDOW_PERIODS / frequency)
+                  for frequency in frequencies]
         batch = lock.run_many(setting.netlist, points, setting.folder / f"range{next(batches):02d}", RANGE_JOBS)
         results.extend(batch)
         return [result.locked for result in batch]

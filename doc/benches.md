@@ -93,8 +93,8 @@ bound. The range is the paper's, 2 (f_high - f_low) / (f_high + f_low) (equation
 which the sizer's report uses too.
 
 Every point of the sweep is a lock run as the lock bench's, with the injection enabled
-at 20 ns and 100 ns allowed for lock. The range is therefore the band that locks within
-the specification's lock time. A trial with the injection on from power-up instead
+at 20 ns and 100 ns allowed for lock, which ends with the lock test's window since no spur
+is read. The range is therefore the band that locks within the specification's lock time. A trial with the injection on from power-up instead
 locked at no frequency in 180 ns, because the injector bias was still settling.
 
 ## Duty cycle
@@ -103,6 +103,29 @@ A passive mixer quad wants each LO line near half duty, which the specification 
 unstated. The project's own row lo_duty holds each of LOP and LON between 45% and 55% at
 tt at both amplitudes. It is written in `signoff/wake-rx-400.toml` and not in the locked
 limits.
+
+## Solver and time step
+
+A lock run of the extracted block takes about 400 CPU s with ngspice's default solver and
+a 20 ps step, which the CI budget cannot carry. The benches use KLU and a largest step of
+100 ps instead. `python3 -m cedil steps NETLIST` runs both settings at one point and
+prints them side by side. The table below is its output for the extracted netlist of
+commit 316cc05, at tt, code 2 and 0.1 V.
+
+| Figure | Default solver, 20 ps | KLU, 100 ps |
+| --- | --- | --- |
+| locked | 1 | 1 |
+| core_ua | 209.311 | 209.305 |
+| spur_dbc | -52.41 | -52.43 |
+| tlock_ns | 115 | 115 |
+| duty of LOP (%) | 50.02 | 50.03 |
+| duty of LON (%) | 52.10 | 52.06 |
+| largest phase drift (of an output period) | 0.0039 | 0.0037 |
+| CPU s | 409.6 | 43.9 |
+
+The longer step moves the phase drift by 0.0002 of an output
+period, 4% of the lock test's limit. A 200 ps step was tried and rejected, because it
+read the same run's drift as 0.0075 and the run as unlocked.
 
 ## Hand checks
 

@@ -17,7 +17,7 @@ Both came from probes of the schematic at tt with injectors at three times the f
 
 The sizer works at tt for the laid-out block, so each ring node carries the wiring estimate below, and then checks the DAC at all nine corners.
 
-1. **Ring.** Each stage is drawn from devices of the tables' 2 um reference width (`m` of them in parallel), nfet at 0.15 um and pfet at the specification's 0.35 um. The pfet count balances the two devices' current at VGS = 0.75 VDDC. The nfet count is the smallest whose node capacitance, gate plus drain, reaches three quarters of the smallest wiring estimate. The latches are a third of the ring.
+1. **Ring.** Each stage is drawn from devices of the tables' 2 um reference width (`m` of them in parallel), nfet at 0.15 um and pfet at the specification's 0.35 um. The pfet count balances the two devices' current at VGS = 0.75 VDDC. The nfet count is the smallest whose node capacitance, gate plus drain, reaches three quarters of the smallest wiring estimate. The latches are a sixth of the ring (`LATCH_SHARE`).
 2. **Operating point.** VR is where the two rings draw what the DAC and the DC paths give them. A ring stage draws `RING_DRIVE` (0.6) of its driver's on-current at VGS = VR, and the frequency is the current over the charge per period, `RING_CHARGE_FACTOR` (1.34) times the six nodes' C VR. Node capacitance is the charge-averaged Cgg of the next stage and latch from the tables, drain capacitance of 0.71 fF/um (nfet) and 0.51 fF/um (pfet), the injectors and return legs on A1 and B1, the buffer's coupling capacitor in series with its gate on A3 and B3, and the wiring.
 3. **Injectors.** Each pair's current over one input period is read from the tables at the replica's bias, with the drain at its node's mean voltage. Only `INJECTOR_SATURATION` (0.3) of the rise of the mean and of the second harmonic counts, because the drain sits near ground for half of each output period. Following Section 2.1 of "A 17.8–34.8 GHz (64.6%) locking range current-reuse injection-locked frequency multiplier with dual injection technique", sin(alpha_max) = 2 gm,inj V_in / I_so, with gm,inj the pairs' mean second harmonic per volt, the factor 2 for the dual injection, and I_so the ring driver's mean on-current at VR. The range is 2 alpha_max / `RING_PHASE_SLOPE` (0.72), at most the doubler's 66.7%. The sizer takes the fewest NMOS units that reach 4/3 of the specified 15% at 100 mV, and stops earlier if 200 mV passes the Adler-type limit or if the VDDC current at tt and 200 mV passes the 250 uA budget.
 4. **Return legs.** MDCA mirrors the reference diode and MDCB the NMOS replica, each in whole units, at the quiescent current of the pair that it serves.
@@ -42,16 +42,32 @@ Four constants are set from runs rather than derived, and each is named in the c
 | Part | Devices |
 | --- | --- |
 | ring | nfet 2 x 2 um / 0.15 um, pfet 3 x 2 um / 0.35 um |
-| latch | nfet 1.33 um / 0.15 um, pfet 2 um / 0.35 um |
+| latch | nfet 0.67 um / 0.15 um, pfet 1 um / 0.35 um |
 | NMOS injectors and replica | 3 x 2 um and 1 x 2 um / 0.15 um, 15 uA each at rest |
 | PMOS injectors and replica | 3 x 2 um and 2 x 2 um / 0.35 um, 7.5 uA each at rest |
 | return legs | MDCA 6 x 2 um / 0.5 um, MDCB 3 x 2 um / 0.15 um |
-| DAC | reference 2 um / 0.5 um, base 31 x 2 um, unit 9 x 2 um |
+| DAC | reference 2 um / 0.5 um, base 29 x 2 um, unit 12 x 2 um |
+| trim switches | nfet 2 um / 0.15 um, pfet 2 um / 0.35 um |
 | buffers | first nfet 2 um, pfet 4 x 2 um; second nfet 2 um, pfet 4 x 2 um |
 
 By the tables the PMOS pair gives about a quarter of the NMOS pair's second harmonic at the same quiescent current, so matching the two, as finding 9 of the plan's review asks, would take several times the NMOS pair's current. The PMOS pair runs at half the NMOS pair's current instead (`PMOS_SHARE`), and the model counts both pairs' second harmonics. The dual-injection factor of 2 is therefore applied to their mean, which is the sum of the two.
 
-`predicted.json` records the sizer's notes. For this design they are that four NMOS units would draw 271 uA at tt and 200 mV, that the model gives 16.5% at 100 mV against the 20% aimed at, and that the top code draws 310 uA at tt and 200 mV.
+`predicted.json` records the sizer's notes. For this design they are that four NMOS units would draw 273 uA at tt and 200 mV, that the model gives 16.5% at 100 mV against the 20% aimed at, and that the top code draws 330 uA at tt and 200 mV.
+
+## Rules set by the lock bench
+
+The lock bench on the extracted block (`doc/benches.md`) showed three faults of the first
+sizing, which were studied in scratch runs of the extracted netlist that are not
+committed. Each is now a rule of the sizer.
+
+| Finding | Rule |
+| --- | --- |
+| At ss, -20 C no code reached 400 MHz. The DAC's legs sat in triode with VR at 0.943 V, and the latches, at a third of the ring, fought every edge of their nodes. | The latches are a sixth of the ring (`LATCH_SHARE`). |
+| The extracted rings need 20 to 40 mV more VR for 400 MHz than the charge model gives, which halves a leg's current in triode. | The DAC's current per um is read 30 mV closer to VDDC (`DAC_HEADROOM_ALLOWANCE`). |
+| At tt and 100 mV the lock took 115 ns. A switched DAC leg's gate reached IBIAS through minimum trim switches, which barely conduct near 0.41 V, and settled with a time constant near 30 ns after power-up. | Each trim switch is one 2 um unit. |
+
+The tables of the next two sections were made on the design before these rules (commit
+4b6f70a) and are not rerun. The prediction tests hold the present design at tt in CI.
 
 ## Predictions against ngspice
 
