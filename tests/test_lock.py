@@ -302,8 +302,8 @@ def test_core_current_agrees_with_ngspice_average(netlist, tmp_path):
                                      "duty_lop", "duty_lon", "vr", "cpu_seconds"}
 
 
-def test_a_stop_time_with_rounding_noise_reads_the_whole_window(tmp_path, monkeypatch):
-    # 300 ns built as 300 * 1e-9 makes a stop a hair past the 400 ns that ngspice prints
+def deck_of_run(tmp_path, monkeypatch, **run) -> str:
+    """The deck that lock.run would hand to ngspice, which is stopped before it starts."""
     seen = {}
 
     def fake_run(deck, folder, expect):
@@ -312,12 +312,18 @@ def test_a_stop_time_with_rounding_noise_reads_the_whole_window(tmp_path, monkey
 
     netlist = tmp_path / "doubler.spice"
     netlist.write_text(".subckt doubler\n.ends\n")
-    stop = 20e-9 + 300 * 1e-9 + 16 / 200e6
-    assert stop > 4e-7
     monkeypatch.setattr(lock.ngspice, "run", fake_run)
     with pytest.raises(lock.ngspice.NgspiceError):
-        lock.run(netlist, tmp_path / "run", stop=stop)
-    assert f"{stop!r}" not in seen["deck"] and "4e-07" in seen["deck"]
+        lock.run(netlist, tmp_path / "run", **run)
+    return seen["deck"]
+
+
+def test_a_stop_time_with_rounding_noise_reads_the_whole_window(tmp_path, monkeypatch):
+    # 300 ns built as 300 * 1e-9 makes a stop a hair past the 400 ns that ngspice prints
+    stop = 20e-9 + 300 * 1e-9 + 16 / 200e6
+    assert stop > 4e-7
+    deck = deck_of_run(tmp_path, monkeypatch, stop=stop)
+    assert f"{stop!r}" not in deck and "4e-07" in deck
 
 
 def test_stop_time_leaves_the_allowance_and_the_window():
@@ -335,32 +341,12 @@ def test_deck_names_its_solver(tmp_path, klu):
 
 
 def test_a_header_file_stands_in_for_the_process_and_temperature(tmp_path, monkeypatch):
-    seen = {}
-
-    def fake_run(deck, folder, expect):
-        seen["deck"] = deck
-        raise lock.ngspice.NgspiceError("stopped before simulation")
-
-    netlist, header = tmp_path / "doubler.spice", tmp_path / "header.spice"
-    netlist.write_text(".subckt doubler\n.ends\n")
+    header = tmp_path / "header.spice"
     header.write_text(".temp 85\n")
-    monkeypatch.setattr(lock.ngspice, "run", fake_run)
-    with pytest.raises(lock.ngspice.NgspiceError):
-        lock.run(netlist, tmp_path / "run", header=header, supply=0.9)
-    assert f".include {header}\n" in seen["deck"] and ".lib" not in seen["deck"]
-    assert "vddc vddc 0 pwl(0 0 2e-09 0.9)" in seen["deck"]
+    deck = deck_of_run(tmp_path, monkeypatch, header=header, supply=0.9)
+    assert f".include {header}\n" in deck and ".lib" not in deck
+    assert "vddc vddc 0 pwl(0 0 2e-09 0.9)" in deck
 
 
 def test_a_stop_is_rounded_to_the_nine_digits_that_wrdata_writes(tmp_path, monkeypatch):
-    seen = {}
-
-    def fake_run(deck, folder, expect):
-        seen["deck"] = deck
-        raise lock.ngspice.NgspiceError("stopped before simulation")
-
-    netlist = tmp_path / "doubler.spice"
-    netlist.write_text(".subckt doubler\n.ends\n")
-    monkeypatch.setattr(lock.ngspice, "run", fake_run)
-    with pytest.raises(lock.ngspice.NgspiceError):
-        lock.run(netlist, tmp_path / "run", fin=188e6)
-    assert "tran 1e-10 2.26382979e-07 0 1e-10" in seen["deck"]
+    assert "tran 1e-10 2.26382979e-07 0 1e-10" in deck_of_run(tmp_path, monkeypatch, fin=188e6)

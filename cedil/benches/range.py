@@ -83,6 +83,20 @@ def _judge(locks: Locks, frequencies: list[float]) -> list[bool]:
     return [bool(answer) for answer in answers]
 
 
+def _bisect(locks: Locks, sides: list, resolution: float) -> int:
+    """Halves each side, [locks, does not lock], to the resolution, both in one batch a
+    round; returns the runs."""
+    runs = 0
+    while True:
+        narrowing = [side for side in sides if abs(side[1] - side[0]) > resolution]
+        if not narrowing:
+            return runs
+        middles = [(side[0] + side[1]) / 2 for side in narrowing]
+        for side, middle, answer in zip(narrowing, middles, _judge(locks, middles)):
+            side[0 if answer else 1] = middle
+        runs += len(narrowing)
+
+
 def measure(locks: Locks, centre: float, lowest: float, highest: float,
             resolution: float = RESOLUTION) -> Range:
     """Edges of the band that locks around centre, searched between lowest and highest.
@@ -105,14 +119,7 @@ def measure(locks: Locks, centre: float, lowest: float, highest: float,
     low = None if lowest_locks else [centre, lowest]
     high = None if highest_locks else [centre, highest]
 
-    while True:
-        open_sides = [side for side in (low, high) if side and abs(side[1] - side[0]) > resolution]
-        if not open_sides:
-            break
-        middles = [(side[0] + side[1]) / 2 for side in open_sides]
-        for side, middle, answer in zip(open_sides, middles, _judge(locks, middles)):
-            side[0 if answer else 1] = middle
-        runs += len(open_sides)
+    runs += _bisect(locks, [side for side in (low, high) if side], resolution)
 
     return Range(
         f_low=low[0] if low else lowest,
@@ -148,15 +155,7 @@ def sweep(locks: Locks, centre: float, step: float, reach: float,
             side[0 if answer else 1] = point
         runs += len(points)
 
-    # bisection of each closed side
-    while True:
-        narrowing = [side for side in (low, high) if side[1] is not None and abs(side[1] - side[0]) > resolution]
-        if not narrowing:
-            break
-        middles = [(side[0] + side[1]) / 2 for side in narrowing]
-        for side, middle, answer in zip(narrowing, middles, _judge(locks, middles)):
-            side[0 if answer else 1] = middle
-        runs += len(narrowing)
+    runs += _bisect(locks, [side for side in (low, high) if side[1] is not None], resolution)
 
     return Range(f_low=low[0], f_high=high[0], low_bounded=low[1] is not None,
                  high_bounded=high[1] is not None, runs=runs)

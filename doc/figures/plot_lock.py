@@ -47,10 +47,11 @@ def main(folder: Path, output: Path) -> None:
     axes[2].set_ylabel("phase (output periods)")
     axes[2].set_xlabel("time (ns)")
     axes[2].legend(loc="lower right", fontsize=8)
-    axes[0].set_title(f"{folder}: injection on at {enable * 1e9:.0f} ns, locked from {settled * 1e9:.0f} ns",
+    run = "/".join(folder.resolve().parts[-5:])
+    axes[0].set_title(f"{run}: injection on at {enable * 1e9:.0f} ns, locked from {settled * 1e9:.0f} ns",
                       fontsize=8)
     figure.tight_layout()
-    figure.savefig(output, dpi=80, metadata={"Description": f"written by doc/figures/plot_lock.py from {folder}"})
+    figure.savefig(output, dpi=80, metadata={"Description": f"written by doc/figures/plot_lock.py from {run}"})
 
 
 if __name__ == "__main__":

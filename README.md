@@ -95,4 +95,4 @@ describes.
 | `specs/` | block specifications in YAML |
 | `signoff/` | sign-off configuration, limits and the list of pending items |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/`, copies of the paper's tables in `tests/fixtures/` and planted faults in `tests/faults/` |
-| `doc/` | the first-cut report, the sizer report, the bench report, the equations, the gm/ID tables and the review table; `doc/figures/` holds the plot of a locked run with the script that draws it (`pip install '.[plot]'`) |
+| `doc/` | the first-cut report, the sizer report, the bench report, the equations, the gm/ID tables and the review table; `doc/figures/` holds the plot of a locked run with the script that draws it (`pip install '.[plot]'`), and the script that tabulates a signoff run's bench figures |

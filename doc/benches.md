@@ -40,7 +40,7 @@ input's own grid, and each set may drift by at most 0.005 of an output period ac
 window. The alternation between the two sets, which is what makes the 200 MHz spur, is
 left to the spur row. The run also counts as unlocked unless rings A and B run in
 antiphase, each rising crossing of A1 within a quarter of an output period of a falling
-crossing of B1. These limits are the plan's (architecture, Benches), and the written
+crossing of B1. These limits are those of Cedil architecture, section Benches, and the written
 waveforms of `tests/test_waveform.py` hold them.
 
 ### Figures of a locked run
@@ -104,6 +104,93 @@ unstated. The project's own row lo_duty holds each of LOP and LON between 45% an
 tt at both amplitudes. It is written in `signoff/wake-rx-400.toml` and not in the locked
 limits.
 
+## Figures
+
+The tables below are the output of `python3 doc/figures/bench_table.py
+build/signoff/wake-rx-400/spec` after the CI run of commit aba58b7 on a clean clone,
+pinned to two cores of this machine (`taskset -c 0,1`). The first table is the lock bench
+at the corners, the second its 40 mismatch samples at tt and 0.2 V, and the third the range
+bench. Lock time and current are limits at tt only, and the other corners are shown for
+the record. A duty of 100.0 means that the line never fell below half the supply.
+
+| Corner | vinj (V) | locked | code | core (uA) | spur (dBc) | lock time (ns) | duty LOP, LON (%) | runs | CPU s |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.1 | 1 | 1 | 190.1 | -50.9 | 75 | 50.4, 52.7 | 2 | 76 |
+| tt | 0.2 | 1 | 2 | 222.9 | -46.9 | 65 | 46.6, 54.2 | 1 | 37 |
+| ss_cold | 0.1 | 1 | 6 | 188.5 | -42.6 | 75 | 59.1, 57.8 | 1 | 41 |
+| ss_cold | 0.2 | 1 | 7 | 207.3 | -30.2 | 85 | 100.0, 51.8 | 1 | 44 |
+| ss_hot | 0.1 | 1 | 3 | 201.9 | -50.8 | 75 | 51.9, 53.4 | 2 | 85 |
+| ss_hot | 0.2 | 1 | 4 | 220.8 | -45.7 | 75 | 50.1, 54.3 | 1 | 37 |
+| ff_cold | 0.1 | 1 | 0 | 176.4 | -52.8 | 90 | 49.7, 53.3 | 2 | 72 |
+| ff_cold | 0.2 | 1 | 1 | 221.8 | -47.0 | 60 | 44.0, 54.9 | 1 | 36 |
+| ff_hot | 0.1 | 1 | 0 | 187.9 | -52.9 | 60 | 49.9, 53.4 | 1 | 32 |
+| ff_hot | 0.2 | 1 | 1 | 234.5 | -46.7 | 55 | 45.3, 54.3 | 1 | 30 |
+| sf_cold | 0.1 | 1 | 3 | 182.5 | -44.9 | 75 | 44.6, 45.0 | 2 | 63 |
+| sf_cold | 0.2 | 1 | 2 | 183.3 | -26.6 | 85 | 100.0, 45.1 | 1 | 35 |
+| sf_hot | 0.1 | 1 | 1 | 190.2 | -52.6 | 90 | 48.1, 50.0 | 1 | 33 |
+| sf_hot | 0.2 | 1 | 1 | 198.3 | -45.1 | 60 | 46.2, 51.6 | 1 | 31 |
+| fs_cold | 0.1 | 1 | 2 | 202.3 | -48.3 | 75 | 54.2, 57.3 | 2 | 58 |
+| fs_cold | 0.2 | 1 | 4 | 249.9 | -48.1 | 75 | 49.2, 58.8 | 1 | 28 |
+| fs_hot | 0.1 | 1 | 2 | 208.9 | -51.3 | 110 | 53.6, 56.7 | 1 | 30 |
+| fs_hot | 0.2 | 1 | 3 | 240.7 | -48.7 | 80 | 50.3, 57.6 | 1 | 30 |
+
+| samples | locked | worst spur (dBc) | median spur (dBc) | runs | CPU s |
+| --- | --- | --- | --- | --- | --- |
+| 40 | 40 | -22.7 | -34.4 | 40 | 1356 |
+
+| vinj (V) | code | range (%) | low edge (MHz) | high edge (MHz) | predicted (%) | runs | CPU s |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.1 | 1 | 14.71 | 365.2 | 423.2 | 18.1 | 18 | 708 |
+| 0.2 | 2 | 37.21 | 333.9 | 486.5 | 66.7 | 20 | 781 |
+
+Every corner locks at both amplitudes, and at tt the core current, the spur, the lock time
+and the duty cycle meet their rows. The locking range at 0.1 V is 14.71% against the 15% of
+the specification, and it stays open in `signoff/pending`. At 0.2 V the range is 37.2%.
+At 0.1 V code 1 locks from 365.2 to 423.2 MHz, with 400 MHz near the middle, and code 2
+runs at 436.6 MHz without locking.
+
+![A locked run at tt, 0.1 V](figures/lock_tt_100mv.png)
+
+The plot is drawn by `python3 doc/figures/plot_lock.py` from the run at tt, 0.1 V, code 1
+of the same CI run. The lower panel shows the phase of each rising crossing of LOP - LON
+against the input's grid. The rings run free until the enable at 20 ns, slip once against
+the input, and settle from about 60 ns. The lock instant, 95 ns or 75 ns after the enable,
+is where 16 input periods in a row first meet the drift limit.
+
+### Attempts at the range
+
+The first sizing gave 13.6% at 0.1 V with 300 ns allowed for lock (Sizer of wake-rx-400, Extracted netlist), and
+9.4% in a run of this bench, because the bias was still settling when the injection
+started. Each attempt below was run
+on the extracted block in scratch runs that are not committed, at tt, 0.1 V.
+
+| Design | Range | Why it was not taken |
+| --- | --- | --- |
+| latches at a sixth, 2 um trim switches, the DAC allowance (taken) | 14.95% | |
+| the same with the replicas' currents doubled | 14.76% | narrower, and 9 uA more |
+| latches at an eighth | 14.6 to 15.3% | the band moved up rather than widening, and an edge point locked where a point inside it did not |
+| a fourth NMOS injector unit | 20.52% | -16.8 dBc spur at ff_cold, 0.2 V, code 0 |
+
+### Weaknesses found
+
+- At ss_cold and sf_cold with 0.2 V, LOP stays above half the supply (duty 100%) while
+  LON swings. The NMOS pair's DC rise pulls ring A low. The lock test reads LOP - LON and
+  passes, and the spur row holds (-30.2 and -26.6 dBc), but a mixer quad would not be
+  switched from LOP there. The lo_duty row is held at tt only, where it is met.
+- The lock time reaches 110 ns at fs_hot, 0.1 V. The row is held at tt only.
+- The sizer's model puts VR 75 to 115 mV low at the sf corners, so its first codes there
+  are one or two codes off and the search takes a second run.
+
+### Planted fault
+
+The patch `tests/faults/pmos-injector-quarter.patch` draws MIP8 at a quarter of MIP7's
+width. signoff remakes the netlist and layout in a copy and runs spur_fund alone. In the
+same CI run, the patched block failed the row at sf_cold, 0.2 V
+(+2.7 dBc) and at ss_cold, 0.2 V (-17.8 dBc), and no code locked at ff_cold, 0.1 V. Its
+other corners read -22.4 to -33.6 dBc. On the first sizing, before the rules of Sizer of
+wake-rx-400, section Rules set by the lock bench, scratch runs of the same patch stayed under
+the limit wherever the block locked (worst -24.2 dBc at ff_hot, 0.2 V).
+
 ## Solver and time step
 
 A lock run of the extracted block takes about 400 CPU s with ngspice's default solver and
@@ -138,7 +225,37 @@ measurement is held by tests against a value known beforehand.
 | lock time | a written output that locks at a known instant reads that instant | `tests/test_lock.py` |
 | duty cycle | written square and trapezoid waves of known duty | `tests/test_lock.py` |
 | core current | the bench's mean against ngspice's own `meas avg` over the same window, within 1% | `tests/test_lock.py` |
-| range | the sweep and bisection against fake lock tests with known edges, one worked by hand (12.29%) | `tests/test_range.py` |
+| range | the sweep and bisection against fake lock tests with known edges, one whose runs and range (12.29%) are worked out in its docstring | `tests/test_range.py` |
 | range against the sizer | the bench prints `predicted_pct` beside `lock_pct`, and the schematic's edges are held to the prediction by `tests/test_predictions.py` | |
 | trim search | fake runs with known locking codes, gaps and silent rings | `tests/test_search.py` |
 | bench command | signoff's environment, the first code and the printed lines, with missing and garbled inputs | `tests/test_command.py` |
+
+## CPU budget
+
+CI must end within an hour on two cores. Every bench run prints its runs and their CPU
+seconds (`runs`, `cpu_s`), and the table below sums them over the CI run of commit
+aba58b7 named under Figures, pinned to two cores.
+
+| Stage | Invocations | Runs | CPU s | CPU s a run |
+| --- | --- | --- | --- | --- |
+| lock bench, nine corners at two amplitudes | 18 | 23 | 798 | 34.7 |
+| lock bench, 40 mismatch samples | 40 | 40 | 1356 | 33.9 |
+| range bench, tt at two amplitudes | 2 | 38 | 1490 | 39.2 |
+| pmos-injector-quarter fault, spur_fund at every corner | 18 | 23 | 918 | 39.9 |
+
+In that run the gm/ID tables took 205 CPU s over 108 s, `make test` 673 s, the spec check
+1856 s, the faults check 1149 s and the whole of `.ci/run` 63 min 40 s, which is over the
+hour. The run before the sizer's new rules, whose searches needed 37 runs at the corners,
+was stopped after an hour. Two changes followed and are timed by the closing run of this
+issue. `make test` now runs beside the sign-off, which fills the cores that the sign-off's
+serial steps leave idle. The no-dual-injection-factor fault runs its test at 0.1 V only,
+where it is caught, which halves that fault's runs.
+
+A run of the extracted block costs about 35 CPU s. About 9 s of it is ngspice reading the
+models and the netlist, which every run repeats. The extracted netlist holds 221
+transistors, each finger one, and 7058 resistors. The DAC's 113 fingers of 2 um are about
+half the transistors. In scratch runs, wider DAC fingers cut a run by about a fifth, but a
+pfet finger at L = 0.5 um carried 16 to 20% less current per um at 6 um than at the gm/ID
+tables' 2 um, so the sizer would first have to model them. Drawing the local interconnect
+of the tap rings as pads under their contacts took the resistors of the first sizing from
+8457 to 6381, which cut a run by about a tenth in scratch runs.

@@ -56,9 +56,9 @@ By the tables the PMOS pair gives about a quarter of the NMOS pair's second harm
 
 ## Rules set by the lock bench
 
-The lock bench on the extracted block (`doc/benches.md`) showed three faults of the first
-sizing, which were studied in scratch runs of the extracted netlist that are not
-committed. Each is now a rule of the sizer.
+The lock bench on the extracted block (Lock and range benches of wake-rx-400) showed three
+faults of the first sizing, which were studied in scratch runs of the extracted netlist
+that are not committed. Each is now a rule of the sizer.
 
 | Finding | Rule |
 | --- | --- |
