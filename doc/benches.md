@@ -79,7 +79,10 @@ trim search at ss_hot, 0.1 V: code 4: phase drifts by 0.0130 of an output period
 ```
 
 A mismatch sample is one run of the bench with signoff's seed in the header. The header is
-the same in every run of the sample, so each trial of its search sees the same devices.
+the same in every run of the sample, so each trial of its search sees the same devices. An
+operating point of the extracted block of commit 316cc05, run once in a scratch folder,
+read VBN at 0.61029 V at codes 0 and 3 under sample 3's header, and 0.59427 V under
+sample 4's.
 
 ## Range bench
 
