@@ -249,10 +249,13 @@ aba58b7 named under Figures, pinned to two cores.
 In that run the gm/ID tables took 205 CPU s over 108 s, `make test` 673 s, the spec check
 1856 s, the faults check 1149 s and the whole of `.ci/run` 63 min 40 s, which is over the
 hour. The run before the sizer's new rules, whose searches needed 37 runs at the corners,
-was stopped after an hour. Two changes followed and are timed by the closing run of this
-issue. `make test` now runs beside the sign-off, which fills the cores that the sign-off's
-serial steps leave idle. The no-dual-injection-factor fault runs its test at 0.1 V only,
-where it is caught, which halves that fault's runs.
+was stopped after an hour. Two changes followed. `make test` now runs beside the
+sign-off, which fills the cores that the sign-off's serial steps leave idle. The
+no-dual-injection-factor fault runs its test at 0.1 V only, where it is caught, which
+halves that fault's runs. A clean clone of commit 6e005bd, which holds both, passed
+`.ci/run` in 40 min 18 s on four cores (`taskset -c 4-7`). Its two-core run had finished
+the spec check after 2635 s, with `make test` beside it, and was still in the faults check
+49 minutes in, so CI on two cores still runs past the hour.
 
 A run of the extracted block costs about 35 CPU s. About 9 s of it is ngspice reading the
 models and the netlist, which every run repeats. The extracted netlist holds 221
