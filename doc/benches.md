@@ -253,9 +253,9 @@ was stopped after an hour. Two changes followed. `make test` now runs beside the
 sign-off, which fills the cores that the sign-off's serial steps leave idle. The
 no-dual-injection-factor fault runs its test at 0.1 V only, where it is caught, which
 halves that fault's runs. A clean clone of commit 6e005bd, which holds both, passed
-`.ci/run` in 40 min 18 s on four cores (`taskset -c 4-7`). Its two-core run had finished
-the spec check after 2635 s, with `make test` beside it, and was still in the faults check
-49 minutes in, so CI on two cores still runs past the hour.
+`.ci/run` in 40 min 18 s on four cores (`taskset -c 4-7`). Pinned to two cores (`taskset -c 0,1`) it
+passed in 59 min 18 s, with the spec check at 2635 s and the faults check at 816 s. That
+is inside the hour by under a minute.
 
 A run of the extracted block costs about 35 CPU s. About 9 s of it is ngspice reading the
 models and the netlist, which every run repeats. The extracted netlist holds 221
