@@ -26,16 +26,33 @@ def check(arguments: argparse.Namespace) -> int:
 
 
 def build(arguments: argparse.Namespace) -> int:
+    import json
+
+    from cedil import targets
     from cedil.build import build as build_block
     from cedil.gmid import TableError
     from cedil.schematic import SchematicError
-    from cedil.spec import SpecError
+    from cedil.spec import SpecError, load
 
     try:
         folder = build_block(Path(arguments.spec))
+    except targets.Missed as refusal:
+        print(targets.table(refusal.rows))
+        for row in refusal.missed:
+            print(f"{arguments.spec}: {row.field}: {row.problem()}", file=sys.stderr)
+        print(f"{refusal.folder}: sizes.json and predicted.json kept, no schematic, netlist or layout",
+              file=sys.stderr)
+        return 2
     except (SpecError, SchematicError, TableError) as error:
         print(f"{arguments.spec}: {error}", file=sys.stderr)
         return 2
+    except targets.PredictionError as error:
+        print(f"{arguments.spec}: predicted.json: {error}", file=sys.stderr)
+        return 1
+
+    # the table of a met build is read back from the predicted.json that it leaves
+    predicted = json.loads((folder / "predicted.json").read_text())
+    print(targets.table(targets.compare(load(arguments.spec), predicted)))
     print(f"{folder}: sizes.json, predicted.json, devices.json, doubler.sch, doubler.spice")
     return 0
 

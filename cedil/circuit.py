@@ -10,6 +10,8 @@ NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 MIM = "cap_mim_m3_1"
 POLY_RESISTOR = "res_high_po_0p35"
+EXTRA_HIGH_RESISTOR = "res_xhigh_po_0p35"
+RESISTORS = (POLY_RESISTOR, EXTRA_HIGH_RESISTOR)
 
 
 @dataclass(frozen=True)
@@ -116,7 +118,7 @@ def devices(sizes: Sizes) -> list[Device]:
         middle, gate = f"O{side_name}", f"X{side_name}"
         cap = {"w": sizes.buffer_cap_side, "l": sizes.buffer_cap_side}
         parts.append(Device(f"CB{side_name}", MIM, {"c0": gate, "c1": tap}, cap, "buffer", side_name))
-        parts.append(Device(f"RB{side_name}", POLY_RESISTOR, {"p": middle, "m": gate, "b": "VSS"},
+        parts.append(Device(f"RB{side_name}", EXTRA_HIGH_RESISTOR, {"p": middle, "m": gate, "b": "VSS"},
                             {"l": sizes.buffer_resistor_length}, "buffer", side_name))
         parts += _inverter(f"MBF{side_name}", gate, middle, "VDDO",
                            sizes.buffer_first_n, sizes.buffer_first_p, "buffer", side_name)

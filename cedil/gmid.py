@@ -41,6 +41,9 @@ VDS_STEP = 0.01
 VGS = tuple(round(VGS_STEP * k, 3) for k in range(0, 49))
 VDS = tuple(round(VDS_STEP * k, 3) for k in range(1, 121))
 
+# The sizer reads devices at VGS and VDS up to each supply, so no supply may pass the grids' top.
+HIGHEST_SUPPLY = min(VGS[-1], VDS[-1])
+
 QUANTITIES = ("id", "gm", "gds", "cgg")
 
 # BSIM4's cgg leaves out the gate overlap capacitances, a large part of a short nfet's Cgg,

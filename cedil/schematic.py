@@ -3,10 +3,11 @@
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 from cedil import kit
-from cedil.circuit import MIM, NFET, PFET, POLY_RESISTOR, PORTS, Device
+from cedil.circuit import EXTRA_HIGH_RESISTOR, MIM, NFET, PFET, POLY_RESISTOR, PORTS, Device
 
 # pin offsets of the kit's symbols, read from their B lines
 PIN_OFFSETS = {
@@ -14,17 +15,22 @@ PIN_OFFSETS = {
     PFET: {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
     MIM: {"c0": (0, -30), "c1": (0, 30)},
     POLY_RESISTOR: {"p": (0, -30), "m": (0, 30), "b": (-20, 0)},
+    EXTRA_HIGH_RESISTOR: {"p": (0, -30), "m": (0, 30), "b": (-20, 0)},
 }
 SYMBOL_PIN_NAMES = {
     NFET: {"D": "d", "G": "g", "S": "s", "B": "b"},
     PFET: {"D": "d", "G": "g", "S": "s", "B": "b"},
     MIM: {"c0": "c0", "c1": "c1"},
     POLY_RESISTOR: {"P": "p", "M": "m", "B": "b"},
+    EXTRA_HIGH_RESISTOR: {"P": "p", "M": "m", "B": "b"},
 }
 INPUTS = ("INP", "INN", "IBIAS", "TRIM0", "TRIM1", "TRIM2")
 OUTPUTS = ("LOP", "LON")
 COLUMNS = 8
 PITCH = 200
+
+# lines with which xschem opens every log, before it reads the schematic
+STARTUP = re.compile(r"(Using run time directory|Sourcing) ")
 
 
 class SchematicError(RuntimeError):
@@ -98,19 +104,38 @@ def netlist(schematic: Path, output: Path) -> Path:
     """Runs xschem in batch; the top level must come out as an active subcircuit."""
     schematic, output = schematic.resolve(), output.resolve()
     rcfile = kit_symbol_dir() / "xschemrc"
-    command = [
-        "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-        "--tcl", "set top_is_subckt 1; set undo_type memory",
-        "-o", str(output.parent), "-N", output.name, str(schematic),
-    ]
     Path(os.environ.get("HOME", "/root"), ".xschem").mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(command, capture_output=True, text=True, cwd=schematic.parent)
+
+    # xschem closes its stdout and stderr when its stdin is a file or /dev/null, as under
+    # make, so its messages are read from a log file.
+    with tempfile.TemporaryDirectory() as folder:
+        log = Path(folder, "xschem.log")
+        command = [
+            "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+            "--tcl", "set top_is_subckt 1; set undo_type memory", "--log", str(log),
+            "-o", str(output.parent), "-N", output.name, str(schematic),
+        ]
+        result = subprocess.run(command, capture_output=True, text=True, cwd=schematic.parent,
+                                stdin=subprocess.DEVNULL)
+        messages = log.read_text(errors="replace") if log.is_file() else ""
+
+    # xschem writes the netlist even when it reports errors, and make would take it as built
     if result.returncode != 0 or not output.is_file():
-        raise SchematicError(f"xschem failed ({result.returncode}): {result.stderr.strip() or result.stdout.strip()}")
+        output.unlink(missing_ok=True)
+        raise SchematicError(f"xschem failed ({result.returncode}) on {schematic}:\n"
+                             f"{_xschem_text(messages, result)}")
     header = subckt_header(output.read_text())
     if header != ["doubler", *PORTS]:
-        raise SchematicError(f"{output}: top level is {header}, expected doubler {' '.join(PORTS)}")
+        output.unlink()
+        raise SchematicError(f"{output}: top level is {header}, expected doubler {' '.join(PORTS)}; "
+                             "the netlist is removed")
     return output
+
+
+def _xschem_text(messages: str, result: subprocess.CompletedProcess) -> str:
+    """xschem's own messages without its start-up lines, or whatever it printed."""
+    lines = [line for line in messages.splitlines() if line.strip() and not STARTUP.match(line)]
+    return "\n".join(lines) or result.stderr.strip() or result.stdout.strip() or "xschem gave no message"
 
 
 def subckt_header(text: str) -> list[str]:

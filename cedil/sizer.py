@@ -51,6 +51,14 @@ RING_PHASE_SLOPE = 0.72
 
 MIM_DENSITY = 2e-15  # F/um2 of cap_mim_m3_1
 MIRROR_LENGTH = 0.5
+
+# The buffer's bias resistor is res_xhigh_po, about 114 kOhm at this length, which holds
+# the first inverter's bias with its 50 fF coupling capacitor and gate for about four
+# output periods. The 22 kOhm res_high_po of the same length let the input drift within
+# each half period of the ring's flat low phase, and at ss and sf, -20 C and 200 mV LOP
+# stopped switching (Sizer of wake-rx-400, Output buffer).
+BUFFER_RESISTOR_LENGTH = 20.0  # um
+
 RING_SHARE = 0.75  # of the wiring, the least own capacitance of a ring node
 
 # Each latch inverter fights its node's edge until the other ring's node crosses, so the
@@ -95,7 +103,7 @@ def lookup(device: str, corner: str, quantity: str, length: float, vgs: float, v
 
 def diode_voltage(device: str, corner: str, length: float, current_per_um: float, tables) -> float:
     """VGS of a diode-connected device carrying this current per micron."""
-    low, high = 0.05, 1.2
+    low, high = 0.05, gmid.HIGHEST_SUPPLY
     for _ in range(60):
         middle = (low + high) / 2
         if lookup(device, corner, "id", length, middle, middle, tables) < current_per_um:
@@ -216,7 +224,7 @@ def pair_harmonics(device: str, corner: str, size: Fet, bias_voltage: float, amp
     samples = 256
     angles = np.linspace(0, 2 * np.pi, samples, endpoint=False)
     swing = amplitude * np.cos(angles)
-    gates = np.clip(np.concatenate([bias_voltage + swing, bias_voltage - swing]), 0.0, 1.2)
+    gates = np.clip(np.concatenate([bias_voltage + swing, bias_voltage - swing]), 0.0, gmid.HIGHEST_SUPPLY)
     currents = width(size) * np.asarray(gmid.lookup(device, corner, "id", size.l, gates, vds, folder=tables))
     spectrum = np.fft.rfft(currents[:samples] + currents[samples:]) / samples
     resting = 2 * width(size) * float(gmid.lookup(device, corner, "id", size.l, bias_voltage, vds, folder=tables))
@@ -445,7 +453,8 @@ def size(spec: Spec, tables=gmid.TABLES) -> Sized:
         trim_inverter_n=Fet(NFET_MIN_WIDTH, 0.15), trim_inverter_p=small_p,
         switch_n=fet(1, 0.15), switch_p=fet(1, ring_p.l), pullup=small_p,
         buffer_first_n=first_n, buffer_first_p=first_p, buffer_second_n=second_n, buffer_second_p=second_p,
-        coupling_cap_side=10.0, bias_resistor_length=20.0, buffer_cap_side=5.0, buffer_resistor_length=20.0,
+        coupling_cap_side=10.0, bias_resistor_length=20.0, buffer_cap_side=5.0,
+        buffer_resistor_length=BUFFER_RESISTOR_LENGTH,
         trim_bits=spec.trim_bits)
 
     # injectors: the fewest units that reach the target at the weaker amplitude, while the

@@ -99,8 +99,8 @@ def parse(text: str) -> Spec:
     pfet = _choice("devices.pfet", value("devices.pfet"), PFET)
 
     # Supplies
-    vddc = quantity("supplies.vddc", "V", at_least="0.5 V", at_most="1.8 V")
-    vddo = quantity("supplies.vddo", "V", at_least="0.5 V", at_most="1.8 V")
+    vddc = _supply("supplies.vddc", value("supplies.vddc"))
+    vddo = _supply("supplies.vddo", value("supplies.vddo"))
 
     # Injection and output
     injection_frequency = quantity("injection.frequency", "Hz", above="0 Hz", at_most="1 GHz")
@@ -284,6 +284,16 @@ def _convert(text: str, unit: str) -> Decimal | None:
         return Decimal(match.group(1)).scaleb(-2) if match else None
     match = re.fullmatch(rf"\s*({NUMBER})\s*([{''.join(PREFIXES)}]?){re.escape(unit)}\s*", text)
     return Decimal(match.group(1)).scaleb(PREFIXES[match.group(2)]) if match else None
+
+
+def _supply(path: str, value) -> Decimal:
+    # imported here, since gmid imports this module through circuit and sizes
+    from cedil.gmid import HIGHEST_SUPPLY
+
+    amount = _quantity(path, value, "V", at_least="0.5 V")
+    if amount > _convert(f"{HIGHEST_SUPPLY:g} V", "V"):
+        raise SpecError(path, f"{value} is above {HIGHEST_SUPPLY:g} V, the top of the gm/ID tables' VGS and VDS")
+    return amount
 
 
 def _quantity(

@@ -210,7 +210,10 @@ what the design does about each, are below.
      - Partly handled. The sizer folds the capacitor and the inverter's gate
        in series into A3 and B3. An ngspice operating point at tt gives the
        20 um res_high_po 20.9 kOhm, so the time constant with the 50 fF
-       capacitor is about 1 ns. Its effect on the spur is not measured.
+       capacitor is about 1 ns. The lock bench later showed that this time
+       constant stopped LOP at ss and sf, -20 C and 200 mV, and the resistor
+       is now res_xhigh_po (the review of the buffer's bias resistor below).
+       Its effect on the spur is not measured on its own.
    * - 9
      - A buffer biased at its trip point draws static current from VDDO,
        most of all at ff, 85 C, and sits at mid-rail when the core stops.
@@ -224,11 +227,108 @@ what the design does about each, are below.
    * - 11
      - AC-coupled injector drains, or an amplitude-tracking return, would
        remove the injectors' DC at every amplitude.
-     - Not taken in this issue, for time. It is the first change to try if
-       the corner benches show the rise as the cause of a failure.
+     - Not taken in this issue, for time. Once the corner benches showed the
+       rise behind LOP's duty at ss and sf, -20 C and 200 mV, an
+       amplitude-tracking return was probed on the extracted block. It cost
+       31.7 uA at tt and 200 mV and lost lock at four of eight points at
+       their codes, so it was not taken (Sizer of wake-rx-400, section Output
+       buffer). AC-coupled drains were not tried.
    * - 12
      - The plan's text, budgets and area need the new parts, and the
        quarter-width PMOS fault may now unbalance B1 rather than raise the
        spur.
      - The sizer report describes the parts. The plan itself is not edited
        here. The fault comes with the lock bench.
+
+Review of the buffer's bias resistor
+------------------------------------
+
+The lock bench at every corner found LOP above half the supply for the whole
+lock window at ss and sf, -20 C and 200 mV. The change that followed makes the
+buffers' bias resistors RBA and RBB res_xhigh_po of the same 20 um, about
+114 kOhm in place of 22 kOhm, and adds a test of each line's own crossings to
+the lock test. Before it was committed, a reviewer who got only the
+specification, the plan and a description of the change read it. The findings, shortened, and
+what the design does about each, are below. The figures of the lock bench that
+the states quote are those of Lock and range benches of wake-rx-400, section
+Figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 62
+
+   * - #
+     - Finding
+     - State
+   * - 1
+     - By the kit's model the resistor spans 98 to 133 kOhm over its corner
+       sections and rises to 123 kOhm at -20 C, and with the capacitor and
+       the gate the time constant is 9 to 16 ns. signoff's corners load the
+       typical resistor only, so a run with the resistor corners was asked for.
+     - Open. The resistor corners were not run. In scratch probes at ss,
+       -20 C and 200 mV, LOP's duty was 100% with 22 kOhm of res_high_po and
+       64.4% with 29 kOhm of it. With res_xhigh_po from 29 to 228 kOhm it
+       stayed between 56.1% and 58.0%, so the resistor's spread lies on the
+       flat part.
+   * - 2
+     - The self-bias centres the first inverter on the waveform's mean, not on
+       half duty, so a trip-point offset and A3's own shape both move the
+       duty. Splitting the remaining error between the two would show whether
+       the fix belongs in the buffer or in the ring.
+     - Open. The split was not measured. The probes of the ring's balance in
+       Sizer of wake-rx-400, section Output buffer, point at ring A's low
+       mean.
+   * - 3
+     - ngspice's .noise gives no noise for the kit's poly resistor models, and
+       the buffer's noise reaches LOP and LON unsuppressed. A trnoise source of
+       4kT/R across each bias resistor in the phase-noise bench was asked for.
+     - Open. It goes to the phase-noise bench, whose pending row already asks
+       for device noise sources.
+   * - 4
+     - The injection's enable steps ring A's mean, which reaches XA through
+       the capacitor and decays with the bias time constant, so it may lengthen
+       the lock time.
+     - Partly handled. Every lock run starts from a discharged power-up with
+       no initial condition, and the lock time at tt is within the row. The
+       mean of XA per input period was not logged.
+   * - 5
+     - With the ring stopped, both buffer inverters sit at their trip points,
+       draw crowbar current from VDDO and hold LOP and LON near mid-supply.
+     - Open, as finding 9 of the sizer's review.
+   * - 6
+     - Resistor mismatch only changes the settling rate, and the inverters'
+       trip-point mismatch sets the offset. The duty of every mismatch sample
+       should be reported.
+     - Partly handled. The lock bench prints both lines' duty for each of the
+       40 samples at tt and 200 mV, but lo_duty holds the corners only.
+   * - 7
+     - The per-line test is needed, but a line that switches between 0.45 and
+       0.55 V passes a count of crossings. A run that fails only on a line
+       gives the trim search no frequency error to act on.
+     - The small swing is a listed miss in ``tests/test_lock.py``. No run of
+       the signoff run failed on a line alone, so the search's handling of
+       such a run was not exercised.
+   * - 8
+     - res_xhigh_po is drawn with its own implant beside the injectors'
+       res_high_po, so the footprint and the extraction must be shown.
+     - Handled. drc, lvs and pex pass on the rebuilt layout, the area is
+       unchanged, and the extracted netlist holds both resistors as
+       res_xhigh_po_0p35 of 20 um with the body on VSS.
+   * - 9
+     - The plan's text should name the new resistor, the mean-centring bias,
+       the per-line rule, the duty row and the stopped-ring current, and its
+       risks table should gain the duty at the cold corners, the bias
+       settling and the resistor's extraction.
+     - Not done here. The plan is not edited. The sizer and bench reports
+       describe the change.
+   * - 10
+     - The two remaining points should not be accepted as open items. An
+       amplitude-tracking return that replaces MDCA, compared after a new trim
+       search, would remove the cause. A larger fixed MDCA returns too much at
+       100 mV and brings the top code near the current limit.
+     - Not taken. An MDCA one unit larger, the smallest form of the fixed
+       alternative, was built after the review. It brought sf, -20 C, 200 mV
+       to 54.0% and ss, -20 C, 200 mV to 56.6%, but the DAC it needed left a
+       gap at ff, -20 C and 100 mV, where no code locked, and it was
+       reverted. The tracking return that replaces MDCA, after a new search, is
+       the next step. Until then the points stay in ``signoff/pending``.

@@ -50,7 +50,8 @@ def test_only_kit_devices_of_the_allowed_kinds(block):
             assert line.startswith("X"), line
             model = next(w for w in line.split() if w.startswith("sky130_fd_pr__"))
             assert model in {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
-                             "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35"}, line
+                             "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35",
+                             "sky130_fd_pr__res_xhigh_po_0p35"}, line
     for device in netlist.load(block / "devices.json").devices:
         if device.model == circuit.PFET:
             assert device.params["l"] >= 0.35, device.name

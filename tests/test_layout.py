@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from cedil import circuit, sizes, spec
-from cedil.layout import build, cells, draw, floorplan, netlist, route, rules
+from cedil.layout import build, cells, draw, floorplan, magic, netlist, route, rules
 from cedil.circuit import MIM, NFET, PFET, Device
 from cedil.layout.netlist import LayoutError
 from cedil.sizes import Fet
@@ -173,6 +173,15 @@ def test_wide_devices_split_into_equal_fingers():
                             {"w": 24.0, "l": 0.5}, "dac")
     [part] = netlist.instances(netlist.Circuit("doubler", ["X", "Y"], [device]))
     assert part.params == {"w": 8.0, "l": 0.5, "nf": 3}
+
+
+@pytest.mark.parametrize("model, name", [(circuit.POLY_RESISTOR, "hpoly_l20000"),
+                                         (circuit.EXTRA_HIGH_RESISTOR, "xhpoly_l20000")])
+def test_each_resistor_kind_gets_its_own_cell_and_generator(model, name):
+    device = Device("RB", model, {"p": "OA", "m": "XA", "b": "VSS"}, {"l": 20.0}, "buffer", "A")
+    [part] = netlist.instances(netlist.Circuit("doubler", ["OA"], [device]))
+    assert part.cell == name
+    assert magic.GENERATORS[model].endswith(model)
 
 
 def test_length_off_the_generator_grid_is_refused():

@@ -183,6 +183,55 @@ def test_duty_follows_its_own_line(tmp_path):
     assert (result.duty_lop, result.duty_lon) == pytest.approx((0.7, 0.3), abs=1e-4)
 
 
+def one_line(time, waves, lop):
+    """The written run of written_waves with LOP replaced and LON left as it was."""
+    return time, dict(waves, lop=lop)
+
+
+def line_cases():
+    time, waves = written_waves(BOUNDARY - 1e-12, lop_duty=0.5)
+    clean = waves["lop"]
+    phase = output_phase(time, BOUNDARY - 1e-12)
+    return time, waves, {
+        # 0.6 to 1.0 V, so LOP - LON still crosses zero twice an input period
+        "stuck high": (0.6 + 0.4 * clean, False),
+        # one rising edge an input period, between 0.2 and 0.8 V
+        "at 200 MHz": (0.5 + 0.3 * np.sin(np.pi * phase), False),
+        "30% duty": (line(phase, 0.3), True),
+        "clean": (clean, True),
+    }
+
+
+@pytest.mark.parametrize("case", ["stuck high", "at 200 MHz", "30% duty", "clean"])
+def test_each_line_is_judged_on_its_own(tmp_path, case):
+    time, waves, cases = line_cases()
+    lop, locks = cases[case]
+    result = lock.analyse(write_waves(tmp_path, *one_line(time, waves, lop)), 200e6, STOP, ENABLE, 0.0)
+    assert result.locked == locks, result.lock.reason
+    if locks:
+        assert result.tlock_ns == pytest.approx(10.0, abs=1e-6)
+    else:
+        assert result.lock.reason.startswith("LOP:")
+        assert math.isnan(result.tlock_ns)
+
+
+@pytest.mark.xfail(strict=True, reason="the lock test counts a line's crossings of mid-supply and not its swing, "
+                   "so a line that switches between 0.45 and 0.55 V reads locked")
+def test_a_line_with_a_tenth_of_the_supply_for_its_swing_reads_unlocked(tmp_path):
+    time, waves, cases = line_cases()
+    lop = 0.5 + 0.1 * (cases["clean"][0] - 0.5)
+    result = lock.analyse(write_waves(tmp_path, *one_line(time, waves, lop)), 200e6, STOP, ENABLE, 0.0)
+    assert not result.locked
+
+
+def test_a_stuck_line_passes_the_difference_alone(tmp_path):
+    """The stuck line's run meets the test of LOP - LON, so only the line's own count fails it."""
+    time, waves, cases = line_cases()
+    lop = cases["stuck high"][0]
+    edges = crossings(time, lop - waves["lon"], 0.0)
+    assert lock.waveform.judge_lock(edges, PERIOD, STOP - 16 * PERIOD, STOP).locked
+
+
 def test_written_run_that_never_locks(tmp_path):
     time, waves = written_waves(STOP)
     folder = write_waves(tmp_path, time, waves)

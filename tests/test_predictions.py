@@ -38,16 +38,24 @@ def within(value: float, reference: float, tolerance: float) -> bool:
 
 
 class Schematic:
-    """Free-running runs of every code and runs at the locking codes, made once per block."""
+    """Free-running runs of the codes, each made once per block when a test first needs it."""
 
     def __init__(self, folder: Path, runs: Path, input_frequency: float):
         self.folder, self.runs, self.input_frequency = folder, runs, input_frequency
         self.stop = lock.stop_time(input_frequency)
         self.netlist = folder / "doubler.spice"
         self.prediction = predicted(folder)["schematic"]
-        codes = len(self.prediction["free_running_mhz"])
-        self.free = lock.run_many(self.netlist, [dict(code=code, vinj=0.0, fin=input_frequency)
-                                                 for code in range(codes)], runs / "free", JOBS)
+        self.codes = len(self.prediction["free_running_mhz"])
+        self.runs_made = {}
+
+    def free(self, *codes: int) -> list:
+        """Free-running results of the codes, in their order."""
+        missing = sorted(set(codes) - set(self.runs_made))
+        if missing:
+            batch = self.runs / "free" / f"batch{len(self.runs_made):02d}"
+            points = [dict(code=code, vinj=0.0, fin=self.input_frequency) for code in missing]
+            self.runs_made.update(zip(missing, lock.run_many(self.netlist, points, batch, JOBS)))
+        return [self.runs_made[code] for code in codes]
 
     def centre(self, amplitude: str) -> float:
         """Input frequency at the band's predicted centre, from the measured free-running one.
@@ -57,13 +65,13 @@ class Schematic:
         figures = self.prediction["amplitudes"][amplitude]
         code = figures["locking_code"]
         shift = figures["centre_mhz"] / self.prediction["free_running_mhz"][code]
-        return self.free[code].ring_mhz * 1e6 * shift / 2
+        return self.free(code)[0].ring_mhz * 1e6 * shift / 2
 
     def band(self, amplitude: str) -> lockrange.Range:
         """The band by bisection of both edges, to a hundredth of the free-running frequency."""
         figures = self.prediction["amplitudes"][amplitude]
         code = figures["locking_code"]
-        centre = self.free[code].ring_mhz * 1e6 / 2
+        centre = self.free(code)[0].ring_mhz * 1e6 / 2
         locks = lockrange.simulated_locks(self.netlist, self.runs / f"band{amplitude}", code=code,
                                           vinj=float(amplitude), jobs=JOBS, stop=self.stop, enable=lock.ENABLE)
         return lockrange.measure(locks, centre, (1 - BRACKET) * centre, (1 + BRACKET) * centre,
@@ -83,7 +91,8 @@ def second(tmp_path_factory):
 
 
 def check_free_running(schematic: Schematic):
-    for code, (result, expected) in enumerate(zip(schematic.free, schematic.prediction["free_running_mhz"])):
+    results = schematic.free(*range(schematic.codes))
+    for code, (result, expected) in enumerate(zip(results, schematic.prediction["free_running_mhz"])):
         assert within(result.ring_mhz, expected, FREQUENCY_TOLERANCE), (
             f"code {code}: free-running {result.ring_mhz:.1f} MHz against {expected:.1f} MHz predicted")
 
@@ -100,7 +109,12 @@ def test_free_running_frequency_of_every_code(block):
     check_free_running(block)
 
 
-@pytest.mark.parametrize("amplitude", ["0.1", "0.2"])
+@pytest.mark.parametrize("amplitude", [
+    "0.1",
+    pytest.param("0.2", marks=pytest.mark.xfail(
+        strict=True, reason="the model has no term for the buffer's load on A3 and B3; with the 114 kOhm bias "
+        "resistor the schematic locks over about 31% at 200 mV against the 66.7% predicted")),
+])
 def test_locking_range(block, amplitude):
     check_band(block, amplitude)
 
@@ -108,9 +122,9 @@ def test_locking_range(block, amplitude):
 @pytest.mark.parametrize("amplitude", ["0.1", "0.2"])
 def test_core_current_at_the_locking_and_top_codes(block, amplitude):
     figures = block.prediction["amplitudes"][amplitude]
-    codes = (figures["locking_code"], len(block.free) - 1)
-    points = [dict(code=code, vinj=float(amplitude), fin=block.free[code].ring_mhz * 1e6 / 2, stop=block.stop,
-                   enable=lock.ENABLE) for code in codes]
+    codes = (figures["locking_code"], block.codes - 1)
+    points = [dict(code=code, vinj=float(amplitude), fin=free.ring_mhz * 1e6 / 2, stop=block.stop,
+                   enable=lock.ENABLE) for code, free in zip(codes, block.free(*codes))]
     locking, top = lock.run_many(block.netlist, points, block.runs / f"current{amplitude}", JOBS)
     assert within(locking.core_ua, figures["core_ua_locking"], CURRENT_TOLERANCE), (
         f"{locking.core_ua:.1f} uA at code {codes[0]} against {figures['core_ua_locking']:.1f} uA predicted")

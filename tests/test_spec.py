@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from cedil import gmid
 from cedil.spec import SpecError, load, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -153,3 +154,26 @@ def test_check_command_accepts():
     assert result.returncode == 0, result.stderr
     assert len(result.stdout.splitlines()) == 1
     assert "wake-rx-400" in result.stdout
+
+
+def test_check_command_rejects_a_supply_above_the_tables():
+    result = run_check(CASES / "vddc-above-tables.yaml")
+    assert result.returncode == 2
+    assert "supplies.vddc: 1.8 V is above 1.2 V" in result.stderr
+    assert "gm/ID tables" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("field", ["supplies.vddc", "supplies.vddo"])
+def test_supply_limit_is_the_top_of_the_tables(field):
+    # the edge follows the tables' grids, where the rows of limits.yaml pin it at 1.2 V
+    document = yaml.safe_load(SPEC.read_text())
+    section, key = field.split(".")
+
+    document[section][key] = f"{gmid.HIGHEST_SUPPLY * 1000:g} mV"
+    parse(yaml.safe_dump(document))
+
+    document[section][key] = f"{gmid.HIGHEST_SUPPLY * 1000 + 1:g} mV"
+    with pytest.raises(SpecError) as caught:
+        parse(yaml.safe_dump(document))
+    assert names(caught.value, field)

@@ -121,3 +121,24 @@ def test_rings_in_antiphase_from_written_rings():
     # a flat ring A has no edges to judge
     flat = np.full_like(time, 0.4)
     assert not rings_in_antiphase(time, flat, 0.4 - 0.4 * ring, 20e-9, 50e-9, 100e-9)
+
+
+# each line on its own
+
+@pytest.mark.parametrize("bad", ["LOP", "LON"])
+def test_a_line_with_every_other_edge_missing_names_itself(bad):
+    good = edges_of(400e6)
+    lines = {"LOP": good, "LON": good, bad: edges_of(200e6)}
+    lock = judge_lock(good, INPUT_PERIOD, *WINDOW, lines)
+    assert not lock.locked
+    assert lock.reason.startswith(f"{bad}: ")
+
+
+def test_a_line_that_never_crosses_fails():
+    lock = judge_lock(edges_of(400e6), INPUT_PERIOD, *WINDOW, {"LOP": np.array([]), "LON": edges_of(400e6)})
+    assert lock.reason == "LOP: no rising crossing in the window"
+
+
+def test_clean_lines_keep_the_lock():
+    lock = judge_lock(edges_of(400e6), INPUT_PERIOD, *WINDOW, {"LOP": edges_of(400e6), "LON": edges_of(400e6)})
+    assert lock.locked, lock.reason

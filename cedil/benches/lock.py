@@ -147,8 +147,9 @@ def duty(time, value, level: float, start: float, stop: float) -> float:
     return float(np.sum(share * np.diff(points)) / (stop - start))
 
 
-def lock_time(edges, input_period: float, enable: float, stop: float) -> float:
-    """Seconds from the enable to the first of 16 input periods that meet the lock test.
+def lock_time(edges, input_period: float, enable: float, stop: float, lines: dict | None = None) -> float:
+    """Seconds from the enable to the first of 16 input periods that meet the lock test,
+    with each line of lines judged on its own as well.
 
     The input periods are counted from the enable, and a window must end by stop. The
     result is NaN when no window meets the test."""
@@ -158,7 +159,7 @@ def lock_time(edges, input_period: float, enable: float, stop: float) -> float:
     periods = int(np.floor((stop - enable) / input_period + 1e-6))
     for first in range(periods - WINDOW_PERIODS + 1):
         start = enable + first * input_period
-        if waveform.judge_lock(edges, input_period, start, start + WINDOW_PERIODS * input_period).locked:
+        if waveform.judge_lock(edges, input_period, start, start + WINDOW_PERIODS * input_period, lines).locked:
             return first * input_period
     return float("nan")
 
@@ -182,9 +183,10 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
     input_period = 1 / fin
     start = stop - WINDOW_PERIODS * input_period
 
-    # lock over the last 16 input periods
+    # lock over the last 16 input periods, of LOP - LON and of each line at VDDO's midpoint
     output_edges = waveform.crossings(time, waves["lop"] - waves["lon"], 0.0)
-    lock = waveform.judge_lock(output_edges, input_period, start, stop)
+    lines = {name.upper(): waveform.crossings(time, waves[name], supply / 2) for name in ("lop", "lon")}
+    lock = waveform.judge_lock(output_edges, input_period, start, stop, lines)
     antiphase = rings_in_antiphase(time, waves["xdut.a1"], waves["xdut.b1"], input_period, stop)
     locked = lock.locked and antiphase
 
@@ -196,7 +198,7 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
     # A run that ends unlocked has no lock time, even if it held lock for a while.
     settling = float("nan")
     if locked and enable < stop:
-        settling = lock_time(output_edges, input_period, enable, stop)
+        settling = lock_time(output_edges, input_period, enable, stop, lines)
 
     # spur over the last 20 input periods of a locked run
     spur = float("nan")

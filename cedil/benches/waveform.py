@@ -52,23 +52,14 @@ def frequency(edges: np.ndarray) -> float:
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def judge_lock(edges, input_period: float, start: float, stop: float) -> Lock:
-    """Lock of the output crossings to twice the input frequency within [start, stop].
-
-    Every input period must hold exactly two rising crossings. The even and the odd
-    crossings are each held to the input's grid: each set may drift by at most
-    DRIFT_LIMIT of an output period across the window. Their difference, the
-    alternation that makes the fundamental spur, is reported and not judged."""
-    if stop <= start or input_period <= 0:
-        raise WaveformError("empty window or period")
-    periods = int(round((stop - start) / input_period))
-    if abs(periods * input_period - (stop - start)) > 1e-6 * input_period or periods < 2:
-        raise WaveformError("the window must hold a whole number of input periods, at least two")
+def _binned(edges, input_period: float, start: float, stop: float):
+    """Rising crossings in [start, stop] binned by input period, or the reason that they
+    are not exactly two in every period."""
     output_period = input_period / 2
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges >= start) & (edges < stop)]
     if len(edges) == 0:
-        return Lock(False, "no rising crossing in the window")
+        return edges, 0, "no rising crossing in the window"
 
     # Bins of one input period start a quarter output period before the first
     # crossing, so that no expected crossing sits on a bin edge.
@@ -77,8 +68,30 @@ def judge_lock(edges, input_period: float, start: float, stop: float) -> Lock:
     edges = edges[edges < origin + periods * input_period]
     counts = np.bincount(((edges - origin) // input_period).astype(int), minlength=periods)[:periods]
     if len(edges) != 2 * periods or np.any(counts != 2):
-        return Lock(False, f"{len(edges)} rising crossings in {periods} input periods, "
-                           f"per period from {counts.min()} to {counts.max()}")
+        return edges, periods, (f"{len(edges)} rising crossings in {periods} input periods, "
+                                f"per period from {counts.min()} to {counts.max()}")
+    return edges, periods, ""
+
+
+def judge_lock(edges, input_period: float, start: float, stop: float, lines: dict | None = None) -> Lock:
+    """Lock of the output crossings to twice the input frequency within [start, stop].
+
+    Every input period must hold exactly two rising crossings. The even and the odd
+    crossings are each held to the input's grid: each set may drift by at most
+    DRIFT_LIMIT of an output period across the window. Their difference, the
+    alternation that makes the fundamental spur, is reported and not judged. Each
+    line of lines, a name and its own rising crossings, must also hold exactly two
+    in every input period, so that a line that stops switching is not hidden by the
+    other."""
+    if stop <= start or input_period <= 0:
+        raise WaveformError("empty window or period")
+    periods = int(round((stop - start) / input_period))
+    if abs(periods * input_period - (stop - start)) > 1e-6 * input_period or periods < 2:
+        raise WaveformError("the window must hold a whole number of input periods, at least two")
+    output_period = input_period / 2
+    edges, periods, reason = _binned(edges, input_period, start, stop)
+    if reason:
+        return Lock(False, reason)
 
     steps = np.arange(periods) * input_period
     even = edges[0::2] - steps
@@ -89,6 +102,12 @@ def judge_lock(edges, input_period: float, start: float, stop: float) -> Lock:
     if even_drift > DRIFT_LIMIT or odd_drift > DRIFT_LIMIT:
         return Lock(False, f"phase drifts by {max(even_drift, odd_drift):.4f} of an output period",
                     even_drift, odd_drift, alternation)
+
+    # each line on its own
+    for name, line_edges in (lines or {}).items():
+        reason = _binned(line_edges, input_period, start, stop)[2]
+        if reason:
+            return Lock(False, f"{name}: {reason}", even_drift, odd_drift, alternation)
     return Lock(True, "two crossings every input period, both phases held", even_drift, odd_drift, alternation)
 
 

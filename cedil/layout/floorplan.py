@@ -20,7 +20,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cedil.layout import rules
-from cedil.layout.netlist import GROUND, MIM, NFET, PFET, POLY_RESISTOR, SUPPLY, Instance, LayoutError, dummy
+from cedil.layout.netlist import GROUND, MIM, NFET, PFET, RESISTORS, SUPPLY, Instance, LayoutError, dummy
 
 CORE_GROUPS = ("ring", "latch")
 INJECTOR_GROUP = "injector"
@@ -139,7 +139,7 @@ def sides(instances: list) -> dict:
                 raise LayoutError(f"placement: {part.group} {part.device} has role {part.role!r}, "
                                   f"not a ring half of {ring_halves}")
             side = "left" if part.role == ring_halves[0] else "right"
-            key = "top" if part.model in (MIM, POLY_RESISTOR) else part.group
+            key = "top" if part.model in (MIM, *RESISTORS) else part.group
             found[key][side].append(part)
         elif part.group in RIGHT_GROUPS:
             found["section"]["right"].append(part)
@@ -240,9 +240,9 @@ def place(instances: list, cells: dict) -> Floorplan:
         # Turn each resistor so that its end on a capacitor's top plate, an injector gate or a
         # buffer input, faces the centre line: quarter turns one way or the other swap the two ends.
         plates = {part.nets["top"] for part in tops[side]}
-        bias = [part for part in found["top"][side] if part.model == POLY_RESISTOR and part.group != BUFFER_GROUP]
+        bias = [part for part in found["top"][side] if part.model in RESISTORS and part.group != BUFFER_GROUP]
         for part in found["top"][side]:
-            if part.model != POLY_RESISTOR:
+            if part.model not in RESISTORS:
                 continue
             rotation = 3 if part.nets["m"] in plates else 1
             # a buffer resistor gets its row in spread_resistors(), once its x is known

@@ -4,13 +4,14 @@ import pathlib
 import subprocess
 
 from cedil import kit
-from cedil.layout.netlist import MIM, NFET, PFET, POLY_RESISTOR, LayoutError
+from cedil.layout.netlist import EXTRA_HIGH_RESISTOR, MIM, NFET, PFET, POLY_RESISTOR, LayoutError
 
 GENERATORS = {
     NFET: "sky130::sky130_fd_pr__nfet_01v8_lvt",
     PFET: "sky130::sky130_fd_pr__pfet_01v8_lvt",
     MIM: "sky130::sky130_fd_pr__cap_mim_m3_1",
     POLY_RESISTOR: "sky130::sky130_fd_pr__res_high_po_0p35",
+    EXTRA_HIGH_RESISTOR: "sky130::sky130_fd_pr__res_xhigh_po_0p35",
 }
 
 

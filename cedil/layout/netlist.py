@@ -5,11 +5,11 @@ import math
 import pathlib
 from dataclasses import dataclass, field
 
-from cedil.circuit import MIM, NFET, PFET, POLY_RESISTOR, Device
+from cedil.circuit import EXTRA_HIGH_RESISTOR, MIM, NFET, PFET, POLY_RESISTOR, RESISTORS, Device
 from cedil.layout import rules
 
-MODELS = (NFET, PFET, MIM, POLY_RESISTOR)
-PINS = {NFET: "dgsb", PFET: "dgsb", MIM: ("c0", "c1"), POLY_RESISTOR: "pmb"}
+MODELS = (NFET, PFET, MIM, *RESISTORS)
+PINS = {NFET: "dgsb", PFET: "dgsb", MIM: ("c0", "c1"), POLY_RESISTOR: "pmb", EXTRA_HIGH_RESISTOR: "pmb"}
 
 GROUND = "VSS"
 SUPPLY = "VDDC"
@@ -75,7 +75,7 @@ def check(circuit: Circuit) -> None:
             raise LayoutError(f"nfet {device.name} has its body on {device.pins['b']}, not {GROUND}")
         if device.model == PFET and device.pins["b"] != SUPPLY:
             raise LayoutError(f"pfet {device.name} has its body on {device.pins['b']}, not {SUPPLY}")
-        if device.model == POLY_RESISTOR and device.pins["b"] != GROUND:
+        if device.model in RESISTORS and device.pins["b"] != GROUND:
             raise LayoutError(f"resistor {device.name} has its body on {device.pins['b']}, not {GROUND}")
         if device.is_fet and device.pins["g"] in (GROUND, SUPPLY):
             raise LayoutError(f"{device.name} has its gate on the supply {device.pins['g']}")
@@ -103,7 +103,7 @@ def cell_name(model: str, params: dict) -> str:
         return f"{model[:4]}_lvt_w{nm(params['w'])}_l{nm(params['l'])}{suffix}"
     if model == MIM:
         return f"mim_w{nm(params['w'])}_l{nm(params['l'])}"
-    return f"hpoly_l{nm(params['l'])}"
+    return f"{'xhpoly' if model == EXTRA_HIGH_RESISTOR else 'hpoly'}_l{nm(params['l'])}"
 
 
 def instances(circuit: Circuit) -> list:

@@ -5,15 +5,19 @@
 - set: {supplies.vddc: 0.5 V}
 - set: {supplies.vddc: 0.499 V}
   rejects: supplies.vddc
+- set: {supplies.vddc: 1.2 V}
+- set: {supplies.vddc: 1.201 V}
+  rejects: supplies.vddc
 - set: {supplies.vddc: 1.8 V}
-- set: {supplies.vddc: 1.801 V}
   rejects: supplies.vddc
 
 - set: {supplies.vddo: 0.5 V}
 - set: {supplies.vddo: 0.499 V}
   rejects: supplies.vddo
+- set: {supplies.vddo: 1.2 V}
+- set: {supplies.vddo: 1.201 V}
+  rejects: supplies.vddo
 - set: {supplies.vddo: 1.8 V}
-- set: {supplies.vddo: 1.801 V}
   rejects: supplies.vddo
 
 - set: {injection.frequency: 0 Hz, output.frequency: 0 Hz}

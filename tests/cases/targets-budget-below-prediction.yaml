@@ -1,0 +1,30 @@
+# wake-rx-400 on two trim bits, with a current budget just below the laid-out prediction
+# at the locking code at 0.2 V, 252.02 uA, which the build refuses. On two bits that code lies above
+# the centred DAC at which the sizer holds its budget, so the sizer itself does not refuse
+# it. The 10% range target is met.
+block: wake-rx-400
+kit: sky130
+
+supplies:
+  vddc: 1.0 V          # ring core
+  vddo: 1.0 V          # output buffer
+
+injection:
+  frequency: 200 MHz
+  amplitudes: [0.1 V, 0.2 V]   # peak on each input, both held
+
+output:
+  frequency: 400 MHz
+  load: 35 fF          # mixer LO input, per line
+
+reference_current: 5 uA
+trim_bits: 2
+
+targets:
+  core_current_budget: 251 uA
+  locking_range: 10 %
+
+devices:
+  nfet: nfet_01v8_lvt
+  pfet: pfet_01v8_lvt
+  pfet_minimum_length: 0.35 um

@@ -1,0 +1,28 @@
+# wake-rx-400 moved to 250 MHz in and 500 MHz out, where the sizer's laid-out locking
+# range at 0.1 V falls to about a third of the 15% target, which the build refuses
+block: wake-rx-500
+kit: sky130
+
+supplies:
+  vddc: 1.0 V          # ring core
+  vddo: 1.0 V          # output buffer
+
+injection:
+  frequency: 250 MHz
+  amplitudes: [0.1 V, 0.2 V]   # peak on each input, both held
+
+output:
+  frequency: 500 MHz
+  load: 35 fF          # mixer LO input, per line
+
+reference_current: 5 uA
+trim_bits: 3
+
+targets:
+  core_current_budget: 250 uA
+  locking_range: 15 %
+
+devices:
+  nfet: nfet_01v8_lvt
+  pfet: pfet_01v8_lvt
+  pfet_minimum_length: 0.35 um

@@ -43,6 +43,13 @@ python3 -m cedil check specs/wake-rx-400.yaml
 
 which prints a one-line summary, or the field in error and exits with status 2.
 
+The build stops after sizing when a figure that the sizer predicts for the laid-out
+block misses a target of the specification, the locking range or the core current
+at the locking code, at any injection amplitude. `python3 -m cedil build` prints each
+target beside its predicted figure, names every miss with both figures and exits with
+status 2. It keeps `sizes.json` and `predicted.json` for inspection and leaves no
+device list, schematic, netlist or layout, so `make` stops there.
+
 `make signoff` runs the full sign-off of wake-rx-400. Its lock and range
 benches are Cedil's own, run by signoff on the extracted netlist as
 `python3 -m cedil bench lock` and `python3 -m cedil bench range`, once for

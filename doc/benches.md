@@ -43,6 +43,21 @@ antiphase, each rising crossing of A1 within a quarter of an output period of a 
 crossing of B1. These limits are those of Cedil architecture, section Benches, and the written
 waveforms of `tests/test_waveform.py` hold them.
 
+Each line is then judged on its own. LOP and LON must each cross half of VDDO rising
+exactly twice in every input period of the window, counted in the same bins as the
+difference. A line that stops switching, or that switches at the input frequency, leaves
+the run unlocked even where LOP - LON still crosses cleanly, and the reason names the line.
+The lock time applies the whole test to each window of 16 periods from the enable. A line's
+duty cycle is not judged here, since that is the lo_duty row's job. Written runs in
+`tests/test_lock.py` hold the four cases.
+
+| Written run | Lock test |
+| --- | --- |
+| LOP between 0.6 and 1.0 V while LON toggles | unlocked, though LOP - LON passes |
+| LOP at 200 MHz, crossing mid-supply once an input period | unlocked |
+| LOP crossing mid-supply with a 30% duty | locked |
+| both lines clean | locked |
+
 ### Figures of a locked run
 
 | Figure | Measurement |
@@ -104,8 +119,9 @@ locked at no frequency in 180 ns, because the injector bias was still settling.
 
 A passive mixer quad wants each LO line near half duty, which the specification leaves
 unstated. The project's own row lo_duty holds each of LOP and LON between 45% and 55% at
-tt at both amplitudes. It is written in `signoff/wake-rx-400.toml` and not in the locked
-limits.
+all nine corners and both amplitudes. It is written in `signoff/wake-rx-400.toml` and not
+in the locked limits. It reads the `duty_pct` lines that the lock bench prints for its
+found code, so it adds no simulation run.
 
 ## Figures
 
@@ -176,10 +192,14 @@ on the extracted block in scratch runs that are not committed, at tt, 0.1 V.
 
 ### Weaknesses found
 
-- At ss_cold and sf_cold with 0.2 V, LOP stays above half the supply (duty 100%) while
-  LON swings. The NMOS pair's DC rise pulls ring A low. The lock test reads LOP - LON and
-  passes, and the spur row holds (-30.2 and -26.6 dBc), but a mixer quad would not be
-  switched from LOP there. The lo_duty row is held at tt only, where it is met.
+- At ss_cold and sf_cold with 0.2 V, LOP stayed above half the supply (duty 100%) while
+  LON swung, in the run of aba58b7. The lock test then read LOP - LON alone, and lo_duty
+  was held at tt only. The buffer's bias resistor caused it (Sizer of wake-rx-400, section
+  Output buffer). Both lines now switch at every corner, the lock test judges each line,
+  and lo_duty holds all eighteen points. LOP's duty still misses at ss_cold and sf_cold
+  with 0.2 V, and lo_duty stays in `signoff/pending`.
+- A line that switches between 0.45 and 0.55 V passes the per-line count of crossings.
+  This is a listed miss in `tests/test_lock.py`.
 - The lock time reaches 110 ns at fs_hot, 0.1 V. The row is held at tt only.
 - The sizer's model puts VR 75 to 115 mV low at the sf corners, so its first codes there
   are one or two codes off and the search takes a second run.

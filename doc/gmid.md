@@ -20,6 +20,8 @@ BSIM4's `cgg` leaves out the gate overlap capacitances. The table's Cgg is there
 
 The VDS grid starts one step above zero, where the drain current vanishes and gm/ID has no value. Its 10 mV step, with the interpolation in log VDS described below, keeps lookups near zero VDS within the errors given there. Below 0.35 um the nfet's current does not fall steadily with length. In the tt table at VGS 0.7 V and VDS 0.6 V it drops by 20% from 0.15 to 0.18 um, rises to 0.21 um, dips at 0.25 um and peaks again at 0.3 um, with a kink at each model bin edge. The nfet's grid therefore holds every bin edge and steps by 10 nm up to 0.25 um.
 
+The sizer reads its devices at gate and drain voltages up to each supply, so the specification reader refuses a VDDC or VDDO above the top of the VGS and VDS grids. It takes that limit from `cedil.gmid.HIGHEST_SUPPLY`, which follows the grids.
+
 ## Files
 
 Each table is one NumPy `.npz` archive, `build/gmid/DEVICE-CORNER.npz`, for example `nfet_01v8_lvt-ss_cold.npz`. The sweep writes `build/gmid/sweep.json` last, with the CPU seconds of every run, and make takes that file as the target.

@@ -9,7 +9,7 @@ Two parts were added to the plan's circuit before the sizer was written, after a
 | Part | Devices | Purpose |
 | --- | --- | --- |
 | DC return legs | MDCA, a pfet from VDDC into A1 with its gate on IBIAS; MDCB, an nfet from B1 to VSS with its gate on VBN | They hand back the injector pairs' quiescent current, so that the NMOS pair does not pull ring A low and the PMOS pair does not push ring B high. |
-| AC-coupled buffer | CBA and CBB, 5 um by 5 um MIM capacitors from A3 and B3 to the buffer inputs XA and XB; RBA and RBB, 20 um res_high_po resistors from each first inverter's output back to its input | The first inverter sits at its own trip point and follows the ring's swing at any VR, amplitude and corner. |
+| AC-coupled buffer | CBA and CBB, 5 um by 5 um MIM capacitors from A3 and B3 to the buffer inputs XA and XB; RBA and RBB, 20 um poly resistors from each first inverter's output back to its input, res_xhigh_po since the section Output buffer | The first inverter sits at its own trip point and follows the ring's swing at any VR, amplitude and corner. |
 
 Both came from probes of the schematic at tt with injectors at three times the first cut's. At 200 mV on each input the injectors' DC left A3 swinging only to 0.43 V in short pulses, and the outputs stopped toggling. With ideal 20 uA sources returning that DC, the same probe swung from 0 to 0.75 V and locked at both amplitudes. The legs of the design return the quiescent current only, because that part follows a mirror of the replica over process and temperature, while the rise with amplitude does not.
 
@@ -48,7 +48,7 @@ Four constants are set from runs rather than derived, and each is named in the c
 | return legs | MDCA 6 x 2 um / 0.5 um, MDCB 3 x 2 um / 0.15 um |
 | DAC | reference 2 um / 0.5 um, base 29 x 2 um, unit 12 x 2 um |
 | trim switches | nfet 2 um / 0.15 um, pfet 2 um / 0.35 um |
-| buffers | first nfet 2 um, pfet 4 x 2 um; second nfet 2 um, pfet 4 x 2 um |
+| buffers | first nfet 2 um, pfet 4 x 2 um; second nfet 2 um, pfet 4 x 2 um; bias resistor 20 um res_xhigh_po, about 114 kOhm |
 
 By the tables the PMOS pair gives about a quarter of the NMOS pair's second harmonic at the same quiescent current, so matching the two, as finding 9 of the plan's review asks, would take several times the NMOS pair's current. The PMOS pair runs at half the NMOS pair's current instead (`PMOS_SHARE`), and the model counts both pairs' second harmonics. The dual-injection factor of 2 is therefore applied to their mean, which is the sum of the two.
 
@@ -68,6 +68,60 @@ that are not committed. Each is now a rule of the sizer.
 
 The tables of the next two sections were made on the design before these rules (commit
 4b6f70a) and are not rerun. The prediction tests hold the present design at tt in CI.
+
+## Output buffer
+
+The buffer's first inverter is AC-coupled from A3 (or B3) through CBA, 50 fF, and biased
+at its own trip point through RBA from its output OA back to its input XA. With RBA a
+20 um res_high_po, about 22 kOhm, the bias network's time constant with the capacitor and
+the inverter's gate was under 2 ns, less than one output period. Finding 8 of the sizer's
+review had named that time constant.
+
+At ss and sf, -20 C and 200 mV, the NMOS pair's DC rise pulls ring A low, and A3 stays
+near 0 V for about two thirds of each period. Over that flat low phase XA drifted up
+through RBA by about 0.25 V, so the first inverter spent the period near its trip point.
+OA then swung from 0.13 to 0.80 V only, and the second inverter never pulled LOP below
+half the supply. LON, on the balanced ring B, switched. The same drift skewed both lines'
+duty by 5 to 9 points at the fs corners and at ss, -20 C and 100 mV.
+
+RBA and RBB are now res_xhigh_po of the same 20 um, about 114 kOhm and a time constant
+near 9 ns, so XA follows A3's whole waveform and the inverter switches where A3 crosses its
+own mean. The footprint and area are unchanged. In the table below the figures before the
+change are those of the CI run of commit aba58b7, and those after it come from scratch
+probes of the extracted block with the new resistor, at the codes that run found. The
+signed-off figures are in Lock and range benches of wake-rx-400, section Figures.
+
+| Corner | vinj (V) | Before, LOP and LON (%) | After, LOP and LON (%) |
+| --- | --- | --- | --- |
+| tt | 0.1 | 50.4, 52.7 | 48.5, 48.4 |
+| tt | 0.2 | 46.6, 54.2 | 48.8, 48.5 |
+| ss_cold | 0.1 | 59.1, 57.8 | 52.3, 50.0 |
+| ss_cold | 0.2 | 100.0, 51.8 | 57.5, 47.8 |
+| sf_cold | 0.2 | 100.0, 45.1 | 55.1, 47.3 |
+| ff_hot | 0.2 | 45.3, 54.3 | 45.1, 50.4 |
+| fs_cold | 0.2 | 49.2, 58.8 | 49.1, 50.4 |
+| fs_hot | 0.2 | 50.3, 57.6 | 48.3, 52.0 |
+
+At ss and sf, -20 C and 200 mV, LOP still lies above 55%, because ring A's low mean
+shortens A3's high phase itself. Three changes aimed at ring A's balance or at the lines'
+symmetry were probed on the extracted block with the new resistor and are not taken.
+
+| Attempt | ss_cold, 0.2 V, LOP (%) | sf_cold, 0.2 V, LOP (%) | Why it was not taken |
+| --- | --- | --- | --- |
+| amplitude-tracking return legs, a sense pair of 0.5 um on each injector gate mirrored into MDCA through a res_xhigh_po filter, and the same for MDCB | 58.3, unlocked at code 7 | 50.7 | 31.7 uA more at tt and 200 mV, and four of eight points lost lock at their codes |
+| cross-coupled inverters between OA and OB, drawn and extracted | 61.6, unlocked at code 7 | | OA and OB cross the block and carried about 40 fF each, which slowed both lines. With the first inverter doubled, 60.3% |
+| MDCA of 10 units instead of 6, returning about 20 uA more | 55.1 | 52.3 | 16.5 uA more at tt and 200 mV at the same code, which the sizer's budget would repay with an NMOS injector unit |
+| MDCA of 7 units, built by the sizer with the DAC base it then gives, 27 units, and run through signoff's spec check | 56.6 | 54.0 | no code locked at ff_cold, 0.1 V, where code 0 ran at 381 MHz and code 1 at 426 MHz |
+
+A longer res_xhigh_po of 30 or 40 um gave 57.8% and 58.0% at ss_cold, 0.2 V, no better
+than 20 um. The two points stay open in `signoff/pending` with their figures.
+
+The change costs locking range. The 22 kOhm resistor, driven from the inverter's output,
+loaded A3 and B3 more than the 114 kOhm one does. With the old resistor in the same
+extracted netlist, code 1 ran free at 414.6 MHz and locked at 368 MHz with 100 mV on each
+input. With the new one it ran free at 421.2 MHz and did not lock at 368 or 371 MHz. The
+range bench at tt and 100 mV went from 14.71% to 13.05%, both at code 1, in the runs named
+in Lock and range benches of wake-rx-400, section Figures.
 
 ## Predictions against ngspice
 
@@ -169,9 +223,53 @@ Three designs were simulated on the way to the one above.
 
 - **Lock time.** The schematic runs take 60 ns and the extracted ones 76 and 109 ns, where the Adler time constant gives 6 to 23 ns. Something slower than the Adler dynamics sets the lock time, possibly the re-settling of the rings' operating point, IBIAS and the buffer's bias when the injection starts. At 100 mV the extracted block misses the specification's 100 ns, and `make smoke`, whose 200 ns run has the injection on from the start, ends with the phase still drifting by 0.0073 of an output period against the lock test's 0.005. The test is a listed miss.
 - **Free-running frequency.** The model runs 14% to 17% fast on the schematic, because its constants were set with wiring on each node. The band centre inherits the error.
-- **200 mV range.** The model gives 66.7% and 64.9% at 200 mV, where the runs give 52.7% on the schematic and 49.1% on the extracted netlist. The injection ratio there is 0.23 to 0.36, outside the small-angle regime in which the linear phase slope was set.
+- **200 mV range.** The model gives 66.7% and 64.9% at 200 mV, where the runs gave 52.7% on the schematic and 49.1% on the extracted netlist. The injection ratio there is 0.23 to 0.36, outside the small-angle regime in which the linear phase slope was set. Since the buffer's bias resistor became 114 kOhm (section Output buffer), the schematic locks over 31.1% at 200 mV in the prediction test, outside its 40% tolerance. The old 22 kOhm resistor, driven from the inverter's output, loaded A3 and B3 with a loss that widened the band, and the model has no term for it. The 200 mV case is a listed miss in `tests/test_predictions.py`.
 - **PMOS pair.** Its second harmonic is about a quarter of the NMOS pair's, against finding 9 of the plan's review.
 - **Corners and mismatch.** The predictions are for tt only. The DAC's coverage of the other corners rests on the model, which was not checked there. The binary legs give unequal steps in frequency. By the laid-out model at tt they shrink from 13.6% between codes 0 and 1 to 3.3% between codes 6 and 7, and the lowest steps, which the fast corners use, are wider than two thirds of the predicted 16% range. The rule that some code lies within a third of the range of 400 MHz may therefore fail at ff.
+
+## Refusal of a specification
+
+Before it draws anything, `python3 -m cedil build` holds the sizer's predictions for the
+laid-out block against the specification's targets. The laid-out figures are used because
+they carry the wiring of the ring nets, as the signed-off block does. At every injection
+amplitude the locking range `lock_pct` must reach `targets.locking_range`, and the core
+current at the locking code `core_ua_locking` must stay within
+`targets.core_current_budget`. For wake-rx-400 moved to 250 MHz in and 500 MHz out
+(`tests/cases/wake-rx-500.yaml`) the build prints the rows below.
+
+| Field | Amplitude | Laid-out figure | Target | Predicted | Result |
+| --- | --- | --- | --- | --- | --- |
+| targets.locking_range | 0.1 V | lock_pct | at least 15% | 4.41% | missed |
+| targets.locking_range | 0.2 V | lock_pct | at least 15% | 18.32% | met |
+| targets.core_current_budget | 0.1 V | core_ua_locking | at most 250 uA | 239.23 uA | met |
+| targets.core_current_budget | 0.2 V | core_ua_locking | at most 250 uA | 243.19 uA | met |
+
+Each missed row is named on the standard error with both figures, and the build exits
+with status 2. It keeps `sizes.json` and `predicted.json` for inspection. The device list,
+schematic, netlist and layout of an earlier build are removed when a build starts, so a
+refused specification leaves none of them and `make` stops at the netlist. A predicted
+figure that is missing or is not a positive number stops the build with status 1.
+
+The sizer itself refuses two kinds of specification with an error that names the field.
+These are a locking range at or above a doubler's ceiling, and a current budget that a
+single injector unit already exceeds at tt. The sizer holds the budget at code 0 with the
+DAC centred on the output frequency, whereas the build holds it at the locking code, which
+can draw more when the trim steps are coarse. On two trim bits, wake-rx-400 draws 252.02 uA
+at its locking code at 200 mV by the model. The build refuses this against a budget of
+251 uA (`tests/cases/targets-budget-below-prediction.yaml`), although the sizer kept three
+injector units within that budget.
+
+The specification reader refuses a supply above the top of the tables' voltage grids, 1.2 V
+(`cedil.gmid.HIGHEST_SUPPLY`), naming `supplies.vddc` or `supplies.vddo`. All of these
+checks are on the model. A block that passes them can still miss at sign-off, as the
+extracted range at 100 mV does in the section Targets.
+
+The planted fault `no-dual-injection-factor` makes the sizer predict about 9% at 100 mV for
+the laid-out block, so the committed specification would now stop before the netlist that
+the fault's prediction test simulates. signoff builds that fault from
+`tests/cases/fault-no-dual-injection-factor.yaml`, the same specification with an 8% range
+target, which gives the same sizes. In a scratch copy the prediction test then read 23.4%
+on the schematic against 11.4% predicted and failed as intended.
 
 ## Second specification
 
