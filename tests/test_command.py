@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from cedil.__main__ import main
-from cedil.benches import command, lock, waveform
+from cedil.benches import command, lock, range as lockrange, waveform
 from cedil.spec import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -133,9 +133,11 @@ def test_range_bench_sweeps_a_quarter_of_the_predicted_band(tmp_path, monkeypatc
     setting = command.Setting.from_environment(environment(tmp_path, SIGNOFF_CORNER="tt"))
     figures = dict(command.range_bench(setting, SPEC, predicted(tmp_path)))
     assert calls[1:5] == [192e6, 208e6, 184e6, 216e6]
-    assert 2 * 180.2 <= figures["f_low_mhz"] < 2 * 180.2 + 0.5
-    assert 2 * 219.9 - 0.5 < figures["f_high_mhz"] <= 2 * 219.9
-    assert figures["lock_pct"] == pytest.approx(200 * 39.7 / 400.1, abs=0.15)
+    # each edge within the bisection's resolution, twice as wide at the output
+    output_resolution = 2 * lockrange.RESOLUTION / 1e6
+    assert 2 * 180.2 <= figures["f_low_mhz"] < 2 * 180.2 + output_resolution
+    assert 2 * 219.9 - output_resolution < figures["f_high_mhz"] <= 2 * 219.9
+    assert figures["lock_pct"] == pytest.approx(200 * 39.7 / 400.1, abs=400 * output_resolution / 400.1)
     assert (figures["code"], figures["predicted_pct"], figures["runs"]) == (3, 16.0, len(calls))
 
     # every run enables the injection late, as the lock bench does; the sweep's runs end

@@ -8,6 +8,7 @@ from cedil.benches.range import (
 )
 
 CENTRE = 200e6
+HAND_RESOLUTION = 0.25e6  # of the hand calculations in the docstrings
 
 
 class FakeLocks:
@@ -35,7 +36,7 @@ def test_range_against_a_hand_calculation():
 
     2 (220 - 180) / (220 + 180) = 20 %, from eight bisections a side after one batch of three."""
     locks = FakeLocks(180e6, 220e6)
-    found = measure(locks, CENTRE, 160e6, 240e6)
+    found = measure(locks, CENTRE, 160e6, 240e6, resolution=HAND_RESOLUTION)
     assert (found.f_low, found.f_high) == (180e6, 220e6)
     assert found.lock_pct == pytest.approx(20.0, abs=1e-9)
     assert found.runs == 19 == sum(len(batch) for batch in locks.batches)
@@ -45,13 +46,13 @@ def test_range_against_a_hand_calculation():
 @pytest.mark.parametrize("low, expected", [(181.25e6, 181.25e6), (181.25e6 + 1, 181.4453125e6)])
 def test_low_edge_on_a_bisection_point_and_just_past_it(low, expected):
     """From 150 and 200 MHz the low side tries 175, 187.5 and then 181.25 MHz."""
-    assert measure(FakeLocks(low, 230e6), CENTRE, 150e6, 260e6).f_low == expected
+    assert measure(FakeLocks(low, 230e6), CENTRE, 150e6, 260e6, resolution=HAND_RESOLUTION).f_low == expected
 
 
 @pytest.mark.parametrize("high, expected", [(230e6, 230e6), (230e6 - 1, 229.765625e6)])
 def test_high_edge_on_a_bisection_point_and_just_past_it(high, expected):
     """From 200 and 260 MHz the high side tries 230 MHz first."""
-    assert measure(FakeLocks(181.25e6, high), CENTRE, 150e6, 260e6).f_high == expected
+    assert measure(FakeLocks(181.25e6, high), CENTRE, 150e6, 260e6, resolution=HAND_RESOLUTION).f_high == expected
 
 
 def test_a_low_bracket_that_still_locks_is_reported_unbounded():
@@ -187,7 +188,7 @@ def test_sweep_against_a_hand_calculation():
 
     Edges at 187 and 211.5 MHz read 187.0 and 211.5 MHz, which is 12.29 %."""
     locks = FakeLocks(187e6, 211.5e6)
-    found = sweep(locks, CENTRE, 8e6, 80e6)
+    found = sweep(locks, CENTRE, 8e6, 80e6, resolution=HAND_RESOLUTION)
     assert (found.f_low, found.f_high) == (187e6, 211.5e6)
     assert found.lock_pct == pytest.approx(200 * 24.5 / 398.5, abs=1e-9)
     assert [len(batch) for batch in locks.batches] == [2, 2] + [2] * 5

@@ -2,10 +2,8 @@
 
 import copy
 import json
-import os
 import re
 import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -134,13 +132,17 @@ def test_the_sizers_own_refusal_leaves_no_earlier_build(tmp_path, monkeypatch, c
     assert not any((tmp_path / "build/wake-rx-400" / name).exists() for name in EARLIER)
 
 
-def run_build(case: str, folder: Path) -> subprocess.CompletedProcess:
-    """python3 -m cedil build in a folder of its own, with the project's gm/ID tables."""
+def run_build(case: str, folder: Path, monkeypatch, capsys) -> subprocess.CompletedProcess:
+    """The build command in a folder of its own, with the project's gm/ID tables.
+
+    It runs in this process, where the tables that earlier tests loaded are already read."""
     (folder / "build").mkdir(exist_ok=True)
     (folder / "build/gmid").symlink_to(ROOT / "build/gmid")
-    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
-    return subprocess.run([sys.executable, "-m", "cedil", "build", str(CASES / case)], cwd=folder,
-                          env=environment, capture_output=True, text=True)
+    monkeypatch.chdir(folder)
+    arguments = ["build", str(CASES / case)]
+    status = main(arguments)
+    output = capsys.readouterr()
+    return subprocess.CompletedProcess(arguments, status, output.out, output.err)
 
 
 @pytest.mark.parametrize("case, block, field, figure, problem", [
@@ -151,10 +153,10 @@ def run_build(case: str, folder: Path) -> subprocess.CompletedProcess:
     ("wake-rx-500.yaml", "wake-rx-500", "targets.locking_range", ("0.1", "lock_pct"),
      "the laid-out lock_pct at 0.1 V is 4.41 %, below the target of 15 %"),
 ])
-def test_build_refuses_a_missed_target(tmp_path, case, block, field, figure, problem):
+def test_build_refuses_a_missed_target(tmp_path, monkeypatch, capsys, case, block, field, figure, problem):
     folder = tmp_path / "build" / block
     earlier_build(folder)
-    result = run_build(case, tmp_path)
+    result = run_build(case, tmp_path, monkeypatch, capsys)
     assert result.returncode == 2, result.stderr
     assert f"{field}: {problem}" in result.stderr
     assert len([line for line in result.stdout.splitlines() if line.endswith("missed")]) == 1
@@ -169,8 +171,8 @@ def test_build_refuses_a_missed_target(tmp_path, case, block, field, figure, pro
 
 
 @pytest.mark.parametrize("case", ["targets-range-below-prediction.yaml", "targets-budget-above-prediction.yaml"])
-def test_build_at_the_prediction_writes_the_netlist(tmp_path, case):
-    result = run_build(case, tmp_path)
+def test_build_at_the_prediction_writes_the_netlist(tmp_path, monkeypatch, capsys, case):
+    result = run_build(case, tmp_path, monkeypatch, capsys)
     assert result.returncode == 0, result.stderr
     rows = result.stdout.splitlines()[1:5]
     assert len(rows) == 4 and all(row.endswith(" met") for row in rows), result.stdout

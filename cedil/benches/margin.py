@@ -12,7 +12,7 @@ from pathlib import Path
 
 from cedil import ngspice
 from cedil.circuit import NFET, PFET
-from cedil.benches import transient
+from cedil.benches import lock, transient
 
 MARGIN = 0.1  # volts between the driven node and the next stage's trip point
 CORNERS = ngspice.CORNERS
@@ -88,7 +88,7 @@ def measure(folder: Path, corner: str, process: str, temp: float) -> Margin:
     """Power-up run at code 0 without injection, then the fixture at its VR, VBN and VBP."""
     work = folder / "margin" / corner
     start = transient.run(folder / "doubler.spice", work / "power-up", process=process, temp=temp,
-                          code=0, vinj=0.0, stop=100e-9)
+                          code=0, vinj=0.0, stop=100e-9, step=lock.STEP)
     sizes = json.loads((folder / "sizes.json").read_text())
     deck = fixture(sizes, process, temp, start.vr, start.vbn, start.vbp)
     op = ngspice.run(deck, work / "fixture", expect=("b1_low", "a1_high", "trip"))

@@ -14,7 +14,7 @@ import numpy as np
 from cedil.benches import lock
 from cedil.equations.locking import locking_range
 
-RESOLUTION = 0.25e6   # at the input, 0.5 MHz at the output
+RESOLUTION = 0.5e6   # at the input, 1 MHz at the output
 
 Locks = Callable[[list[float]], list[bool]]
 

@@ -24,7 +24,8 @@ def main(folder: Path, output: Path) -> None:
     enable = float(re.search(r"injection enabled at (\S+) s", (folder / "deck.sp").read_text()).group(1))
     stop = time[-1]
     edges = waveform.crossings(time, waves["lop"] - waves["lon"], 0.0)
-    settled = enable + lock.lock_time(edges, 1 / INPUT_FREQUENCY, enable, stop)
+    lines = {name.upper(): waveform.crossings(time, waves[name], lock.SUPPLY / 2) for name in ("lop", "lon")}
+    settled = enable + lock.lock_time(edges, 1 / INPUT_FREQUENCY, enable, stop, lines)
 
     # the last two input periods of both lines and their difference
     figure, axes = plt.subplots(3, 1, figsize=(8, 6.5))

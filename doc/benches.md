@@ -104,7 +104,7 @@ sample 4's.
 The range bench first runs the trim search at tt. At the code found, it sweeps the input
 frequency outward from 200 MHz in steps of a quarter of the sizer's predicted band, both
 sides at once, to the first frequency on each side that does not lock. It then bisects
-that last step on each side to 0.25 MHz at the input, 0.5 MHz at the output. The sweep
+that last step on each side to 0.5 MHz at the input, 1 MHz at the output. The sweep
 comes first so that a hole near the centre ends the band there. A side that still locks
 40% from the centre is reported there, and the bench says that `lock_pct` is then a lower
 bound. The range is the paper's, 2 (f_high - f_low) / (f_high + f_low) (equation 4),
@@ -126,55 +126,62 @@ found code, so it adds no simulation run.
 ## Figures
 
 The tables below are the output of `python3 doc/figures/bench_table.py
-build/signoff/wake-rx-400/spec` after the CI run of commit aba58b7 on a clean clone,
-pinned to two cores of this machine (`taskset -c 0,1`). The first table is the lock bench
+build/signoff/wake-rx-400/spec` after the CI run of commit 602855f on a clean clone,
+pinned to four cores of this machine (`taskset -c 4-7`). The first table is the lock bench
 at the corners, the second its 40 mismatch samples at tt and 0.2 V, and the third the range
 bench. Lock time and current are limits at tt only, and the other corners are shown for
-the record. A duty of 100.0 means that the line never fell below half the supply.
+the record.
 
 | Corner | vinj (V) | locked | code | core (uA) | spur (dBc) | lock time (ns) | duty LOP, LON (%) | runs | CPU s |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.1 | 1 | 1 | 190.1 | -50.9 | 75 | 50.4, 52.7 | 2 | 76 |
-| tt | 0.2 | 1 | 2 | 222.9 | -46.9 | 65 | 46.6, 54.2 | 1 | 37 |
-| ss_cold | 0.1 | 1 | 6 | 188.5 | -42.6 | 75 | 59.1, 57.8 | 1 | 41 |
-| ss_cold | 0.2 | 1 | 7 | 207.3 | -30.2 | 85 | 100.0, 51.8 | 1 | 44 |
-| ss_hot | 0.1 | 1 | 3 | 201.9 | -50.8 | 75 | 51.9, 53.4 | 2 | 85 |
-| ss_hot | 0.2 | 1 | 4 | 220.8 | -45.7 | 75 | 50.1, 54.3 | 1 | 37 |
-| ff_cold | 0.1 | 1 | 0 | 176.4 | -52.8 | 90 | 49.7, 53.3 | 2 | 72 |
-| ff_cold | 0.2 | 1 | 1 | 221.8 | -47.0 | 60 | 44.0, 54.9 | 1 | 36 |
-| ff_hot | 0.1 | 1 | 0 | 187.9 | -52.9 | 60 | 49.9, 53.4 | 1 | 32 |
-| ff_hot | 0.2 | 1 | 1 | 234.5 | -46.7 | 55 | 45.3, 54.3 | 1 | 30 |
-| sf_cold | 0.1 | 1 | 3 | 182.5 | -44.9 | 75 | 44.6, 45.0 | 2 | 63 |
-| sf_cold | 0.2 | 1 | 2 | 183.3 | -26.6 | 85 | 100.0, 45.1 | 1 | 35 |
-| sf_hot | 0.1 | 1 | 1 | 190.2 | -52.6 | 90 | 48.1, 50.0 | 1 | 33 |
-| sf_hot | 0.2 | 1 | 1 | 198.3 | -45.1 | 60 | 46.2, 51.6 | 1 | 31 |
-| fs_cold | 0.1 | 1 | 2 | 202.3 | -48.3 | 75 | 54.2, 57.3 | 2 | 58 |
-| fs_cold | 0.2 | 1 | 4 | 249.9 | -48.1 | 75 | 49.2, 58.8 | 1 | 28 |
-| fs_hot | 0.1 | 1 | 2 | 208.9 | -51.3 | 110 | 53.6, 56.7 | 1 | 30 |
-| fs_hot | 0.2 | 1 | 3 | 240.7 | -48.7 | 80 | 50.3, 57.6 | 1 | 30 |
+| tt | 0.1 | 1 | 1 | 190.9 | -49.3 | 70 | 48.5, 48.4 | 2 | 79 |
+| tt | 0.2 | 1 | 2 | 223.1 | -46.4 | 60 | 48.8, 48.5 | 1 | 42 |
+| ss_cold | 0.1 | 1 | 6 | 189.6 | -44.9 | 80 | 52.3, 50.0 | 1 | 41 |
+| ss_cold | 0.2 | 1 | 7 | 207.4 | -40.6 | 65 | 57.5, 47.8 | 1 | 46 |
+| ss_hot | 0.1 | 1 | 3 | 202.9 | -49.8 | 110 | 49.8, 49.4 | 2 | 84 |
+| ss_hot | 0.2 | 1 | 4 | 220.7 | -45.6 | 70 | 50.4, 49.1 | 1 | 45 |
+| ff_cold | 0.1 | 1 | 0 | 176.7 | -49.8 | 65 | 47.6, 48.5 | 2 | 94 |
+| ff_cold | 0.2 | 1 | 1 | 222.4 | -49.3 | 55 | 46.9, 49.0 | 1 | 49 |
+| ff_hot | 0.1 | 1 | 0 | 188.2 | -50.6 | 65 | 47.7, 49.8 | 1 | 43 |
+| ff_hot | 0.2 | 1 | 1 | 234.7 | -45.0 | 55 | 45.1, 50.4 | 1 | 35 |
+| sf_cold | 0.1 | 1 | 3 | 183.4 | -46.3 | 65 | 51.1, 49.1 | 2 | 99 |
+| sf_cold | 0.2 | 1 | 2 | 183.6 | -36.0 | 60 | 55.1, 47.3 | 1 | 44 |
+| sf_hot | 0.1 | 1 | 1 | 190.4 | -51.9 | 90 | 48.3, 48.3 | 1 | 38 |
+| sf_hot | 0.2 | 1 | 1 | 197.8 | -44.5 | 55 | 48.7, 48.3 | 1 | 39 |
+| fs_cold | 0.1 | 1 | 2 | 205.2 | -47.8 | 65 | 49.2, 50.0 | 2 | 78 |
+| fs_cold | 0.2 | 1 | 4 | 252.7 | -43.2 | 70 | 49.1, 50.4 | 1 | 40 |
+| fs_hot | 0.1 | 1 | 2 | 210.3 | -50.7 | 105 | 49.6, 51.5 | 1 | 36 |
+| fs_hot | 0.2 | 1 | 3 | 242.0 | -46.1 | 75 | 48.3, 52.0 | 1 | 32 |
 
 | samples | locked | worst spur (dBc) | median spur (dBc) | runs | CPU s |
 | --- | --- | --- | --- | --- | --- |
-| 40 | 40 | -22.7 | -34.4 | 40 | 1356 |
+| 40 | 40 | -22.7 | -29.9 | 40 | 1544 |
 
 | vinj (V) | code | range (%) | low edge (MHz) | high edge (MHz) | predicted (%) | runs | CPU s |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.1 | 1 | 14.71 | 365.2 | 423.2 | 18.1 | 18 | 708 |
-| 0.2 | 2 | 37.21 | 333.9 | 486.5 | 66.7 | 20 | 781 |
+| 0.1 | 1 | 13.05 | 374.8 | 427.1 | 18.1 | 18 | 704 |
+| 0.2 | 2 | 33.90 | 343.2 | 483.3 | 66.7 | 20 | 754 |
 
-Every corner locks at both amplitudes, and at tt the core current, the spur, the lock time
-and the duty cycle meet their rows. The locking range at 0.1 V is 14.71% against the 15% of
-the specification, and it stays open in `signoff/pending`. At 0.2 V the range is 37.2%.
-At 0.1 V code 1 locks from 365.2 to 423.2 MHz, with 400 MHz near the middle, and code 2
-runs at 436.6 MHz without locking.
+Every corner locks at both amplitudes, and at tt the core current, the spur and the lock
+time meet their rows. Both lines switch at every corner. Their duty lies within 45 to 55%
+at 16 of the 18 points, and LOP misses at ss_cold and sf_cold with 0.2 V (57.5% and
+55.05%). Over the 40 mismatch samples LOP lies between 47.8% and 49.8% and LON between
+47.2% and 49.4%. The locking range at 0.1 V is 13.05% against the 15% of the
+specification. At 0.1 V code 1 locks from 374.8 to 427.1 MHz, and at 0.2 V the range is
+33.9%. lo_duty and lock_range stay open in `signoff/pending`. That run bisected the range's
+edges to 0.25 MHz at the input, the resolution before the cuts under CPU budget.
+
+The CI run of commit aba58b7, before the buffer's bias resistor changed, gave 14.71% and
+37.21% for the range, and LOP stayed above half the supply for the whole window at ss_cold
+and sf_cold with 0.2 V. Sizer of wake-rx-400, section Output buffer, explains both.
 
 ![A locked run at tt, 0.1 V](figures/lock_tt_100mv.png)
 
 The plot is drawn by `python3 doc/figures/plot_lock.py` from the run at tt, 0.1 V, code 1
 of the same CI run. The lower panel shows the phase of each rising crossing of LOP - LON
-against the input's grid. The rings run free until the enable at 20 ns, slip once against
-the input, and settle from about 60 ns. The lock instant, 95 ns or 75 ns after the enable,
-is where 16 input periods in a row first meet the drift limit.
+against the input's grid. The rings run free until the enable at 20 ns, slip against the
+input, and settle from about 60 ns. The lock instant, 90 ns or 70 ns after the enable,
+is where 16 input periods in a row first meet the lock test.
 
 ### Attempts at the range
 
@@ -200,7 +207,7 @@ on the extracted block in scratch runs that are not committed, at tt, 0.1 V.
   with 0.2 V, and lo_duty stays in `signoff/pending`.
 - A line that switches between 0.45 and 0.55 V passes the per-line count of crossings.
   This is a listed miss in `tests/test_lock.py`.
-- The lock time reaches 110 ns at fs_hot, 0.1 V. The row is held at tt only.
+- The lock time reaches 110 ns at ss_hot, 0.1 V and 105 ns at fs_hot, 0.1 V. The row is held at tt only.
 - The sizer's model puts VR 75 to 115 mV low at the sf corners, so its first codes there
   are one or two codes off and the search takes a second run.
 
@@ -247,6 +254,7 @@ measurement is held by tests against a value known beforehand.
 | spur | 400 MHz carriers with a 200 MHz tone at -20 and -26 dBc on a jittered time grid read within 0.2 dB; a pure 400 MHz tone reads below -100 dBc; a square wave whose every second rising edge is late by 0.02 or 0.05 of a period reads within 0.2 dB of its Fourier series (-30.05 and -22.03 dBc) | `tests/test_spectrum.py` |
 | lock time | a written output that locks at a known instant reads that instant | `tests/test_lock.py` |
 | duty cycle | written square and trapezoid waves of known duty | `tests/test_lock.py` |
+| each line's crossings | written runs with LOP stuck high, LOP at 200 MHz, LOP at 30% duty and both lines clean, and judgements of edge lists with either line short of edges | `tests/test_lock.py`, `tests/test_waveform.py` |
 | core current | the bench's mean against ngspice's own `meas avg` over the same window, within 1% | `tests/test_lock.py` |
 | range | the sweep and bisection against fake lock tests with known edges, one whose runs and range (12.29%) are worked out in its docstring | `tests/test_range.py` |
 | range against the sizer | the bench prints `predicted_pct` beside `lock_pct`, and the schematic's edges are held to the prediction by `tests/test_predictions.py` | |
@@ -257,25 +265,32 @@ measurement is held by tests against a value known beforehand.
 
 CI must end within an hour on two cores. Every bench run prints its runs and their CPU
 seconds (`runs`, `cpu_s`), and the table below sums them over the CI run of commit
-aba58b7 named under Figures, pinned to two cores.
+602855f, pinned to two cores (`taskset -c 0,1`).
 
 | Stage | Invocations | Runs | CPU s | CPU s a run |
 | --- | --- | --- | --- | --- |
-| lock bench, nine corners at two amplitudes | 18 | 23 | 798 | 34.7 |
-| lock bench, 40 mismatch samples | 40 | 40 | 1356 | 33.9 |
-| range bench, tt at two amplitudes | 2 | 38 | 1490 | 39.2 |
-| pmos-injector-quarter fault, spur_fund at every corner | 18 | 23 | 918 | 39.9 |
+| lock bench, nine corners at two amplitudes | 18 | 23 | 802 | 34.9 |
+| lock bench, 40 mismatch samples | 40 | 40 | 1602 | 40.1 |
+| range bench, tt at two amplitudes | 2 | 38 | 1452 | 38.2 |
 
-In that run the gm/ID tables took 205 CPU s over 108 s, `make test` 673 s, the spec check
-1856 s, the faults check 1149 s and the whole of `.ci/run` 63 min 40 s, which is over the
-hour. The run before the sizer's new rules, whose searches needed 37 runs at the corners,
-was stopped after an hour. Two changes followed. `make test` now runs beside the
-sign-off, which fills the cores that the sign-off's serial steps leave idle. The
-no-dual-injection-factor fault runs its test at 0.1 V only, where it is caught, which
-halves that fault's runs. A clean clone of commit 6e005bd, which holds both, passed
-`.ci/run` in 40 min 18 s on four cores (`taskset -c 4-7`). Pinned to two cores (`taskset -c 0,1`) it
-passed in 59 min 18 s, with the spec check at 2635 s and the faults check at 816 s. That
-is inside the hour by under a minute.
+That run took 61 min 3 s, with the spec check at 2687 s, the faults check at 878 s and
+`make test` at 1464 s beside them. It shared the machine with the four-core run named
+under Figures for its first 40 minutes, and the mismatch samples cost 40.1 CPU s a run
+against 33.9 s in the run of aba58b7. The run of aba58b7 took 63 min 40 s, after which
+`make test` was moved beside the sign-off and the no-dual-injection-factor fault was cut to
+its test at 0.1 V. The run of 6e005bd then passed in 59 min 18 s.
+
+Three cuts followed the run of 602855f, none of which changes a design or a limit.
+
+| Cut | Saving |
+| --- | --- |
+| the range bench bisects each edge to 0.5 MHz at the input instead of 0.25 MHz | one run an edge, about 150 CPU s |
+| the margin bench's power-up transient, run by `tests/test_circuit.py` at nine corners, takes the lock bench's 100 ps step instead of 20 ps | 166 s to 85 s of the test with two threads |
+| the refusal tests of `tests/test_targets.py` run the build command in the test's own process, where the gm/ID tables are already read | about 45 CPU s |
+
+The prediction tests also run a code's free-running transient only when a test needs it,
+so that the no-dual-injection-factor fault, which runs one test, makes one such run
+instead of eight.
 
 A run of the extracted block costs about 35 CPU s. About 9 s of it is ngspice reading the
 models and the netlist, which every run repeats. The extracted netlist holds 221
