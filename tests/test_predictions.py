@@ -20,8 +20,8 @@ JOBS = 4
 FREQUENCY_TOLERANCE = 0.30  # free-running frequency and band centre, relative
 CURRENT_TOLERANCE = 0.15  # VDDC current, relative
 RANGE_TOLERANCE = 0.40  # locking range, relative
-BRACKET = 0.4  # of the free-running input frequency, each side, where the edge search starts
-EDGE_RESOLUTION = 0.01  # of the free-running input frequency
+BRACKET = 0.3  # of the free-running input frequency, each side, where the edge search starts
+EDGE_RESOLUTION = 0.02  # of the free-running input frequency, a tenth of the narrowest band held
 LOCK_TIME_TOLERANCE = 0.40  # relative
 AREA_TOLERANCE = 0.30  # relative
 
@@ -68,7 +68,7 @@ class Schematic:
         return self.free(code)[0].ring_mhz * 1e6 * shift / 2
 
     def band(self, amplitude: str) -> lockrange.Range:
-        """The band by bisection of both edges, to a hundredth of the free-running frequency."""
+        """The band by bisection of both edges, to EDGE_RESOLUTION of the free-running frequency."""
         figures = self.prediction["amplitudes"][amplitude]
         code = figures["locking_code"]
         centre = self.free(code)[0].ring_mhz * 1e6 / 2

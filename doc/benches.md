@@ -290,7 +290,9 @@ Three cuts followed the run of 602855f, none of which changes a design or a limi
 
 The prediction tests also run a code's free-running transient only when a test needs it,
 so that the no-dual-injection-factor fault, which runs one test, makes one such run
-instead of eight.
+instead of eight. Their band search now starts 30% either side of the free-running
+frequency instead of 40% and stops at 2% of it instead of 1%, one run fewer an edge. Their
+tolerance on the range stays at 40%.
 
 A run of the extracted block costs about 35 CPU s. About 9 s of it is ngspice reading the
 models and the netlist, which every run repeats. The extracted netlist holds 221
