@@ -152,6 +152,64 @@ def tables(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def wiring(arguments: argparse.Namespace) -> int:
+    from cedil import extraction
+
+    limit = extraction.WIRING_LIMIT if arguments.limit is None else arguments.limit * 1e-15
+    if not 0 < limit < float("inf"):
+        print(f"wiring: limit {arguments.limit} fF is not a positive number", file=sys.stderr)
+        return 2
+    try:
+        netlist = extraction.read(Path(arguments.netlist))
+        nets = extraction.ring_wiring(netlist)
+    except extraction.ExtractionError as error:
+        print(error, file=sys.stderr)
+        return 2
+
+    for net, value in nets.items():
+        print(f"{net}_fF = {value * 1e15:.3f}")
+    net, value = extraction.worst(nets)
+    print(f"worst_net = {net}")
+    print(f"worst_fF = {value * 1e15:.3f}")
+    print(f"limit_fF = {limit * 1e15:g}")
+    print(f"resistors = {netlist.resistors}")
+    print(f"capacitors = {len(netlist.capacitors)}")
+    print(f"devices = {netlist.devices}")
+
+    missed = extraction.over(nets, limit)
+    for net in missed:
+        print(f"{arguments.netlist}: {net} carries {nets[net] * 1e15:.3f} fF of wiring, "
+              f"above the limit of {limit * 1e15:g} fF", file=sys.stderr)
+    return 1 if missed else 0
+
+
+def free_running(arguments: argparse.Namespace) -> int:
+    from cedil.benches import free, waveform
+    from cedil.ngspice import NgspiceError
+    from cedil.spec import SpecError, load
+
+    folder = Path(arguments.folder)
+    try:
+        spec = load(arguments.spec)
+        schematic, extracted = free.measure(folder / "doubler.spice", Path(arguments.netlist), Path(arguments.runs),
+                                            spec.injection_frequency, arguments.jobs)
+    except (SpecError, NgspiceError, waveform.WaveformError, OSError) as error:
+        print(f"free-running: {error}", file=sys.stderr)
+        return 2
+
+    judgement = free.judge([result.ring_mhz for result in schematic], [result.ring_mhz for result in extracted])
+    print(free.table(judgement))
+    if judgement.least is not None:
+        print(f"least ratio {judgement.least.ratio:.3f} at code {judgement.least.code}, "
+              f"at least {free.MINIMUM_RATIO:g} wanted")
+    print(f"CPU s of one run, the mean of {len(free.CODES)}: "
+          f"extracted {sum(result.cpu_seconds for result in extracted) / len(extracted):.1f}, "
+          f"schematic {sum(result.cpu_seconds for result in schematic) / len(schematic):.1f}")
+    for problem in judgement.problems:
+        print(f"free-running: {problem}", file=sys.stderr)
+    return 0 if judgement.holds else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="cedil", description="Size analog blocks on SKY130 from a YAML specification."
@@ -212,6 +270,21 @@ def main(argv: list[str] | None = None) -> int:
     tables_parser.add_argument("folder", metavar="TABLE_FOLDER")
     tables_parser.add_argument("--jobs", type=int, help="parallel ngspice runs, one per core by default")
     tables_parser.set_defaults(run=tables)
+
+    wiring_parser = commands.add_parser("wiring", help="wiring capacitance of the ring nets of an extracted netlist")
+    wiring_parser.add_argument("netlist", metavar="NETLIST")
+    wiring_parser.add_argument("--limit", type=float, default=None,
+                               help="fF on any ring net, the layout target by default")
+    wiring_parser.set_defaults(run=wiring)
+
+    free_parser = commands.add_parser("free-running",
+                                      help="free-running frequency of the extracted block against the schematic's")
+    free_parser.add_argument("folder", metavar="BUILD_FOLDER")
+    free_parser.add_argument("--netlist", required=True, help="the extracted netlist")
+    free_parser.add_argument("--spec", default="specs/wake-rx-400.yaml")
+    free_parser.add_argument("--runs", default="build/free-running", help="folder for the ngspice runs")
+    free_parser.add_argument("--jobs", type=int, default=2)
+    free_parser.set_defaults(run=free_running)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -117,6 +117,9 @@ def devices(sizes: Sizes) -> list[Device]:
     for side_name, tap, output in (("A", "A3", "LOP"), ("B", "B3", "LON")):
         middle, gate = f"O{side_name}", f"X{side_name}"
         cap = {"w": sizes.buffer_cap_side, "l": sizes.buffer_cap_side}
+
+        # The bottom plate stays on the ring. Turned round, its parasitic on XA cut the buffer's
+        # swing so far that LOP stopped switching at sf, -20 C and 200 mV after extraction.
         parts.append(Device(f"CB{side_name}", MIM, {"c0": gate, "c1": tap}, cap, "buffer", side_name))
         parts.append(Device(f"RB{side_name}", EXTRA_HIGH_RESISTOR, {"p": middle, "m": gate, "b": "VSS"},
                             {"l": sizes.buffer_resistor_length}, "buffer", side_name))

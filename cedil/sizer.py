@@ -17,6 +17,8 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from cedil import gmid
+from cedil.benches.lock import ENABLE
+from cedil.benches.waveform import DRIFT_LIMIT
 from cedil.equations import injection
 from cedil.equations.locking import doubler_ceiling
 from cedil.ngspice import CORNERS
@@ -26,10 +28,10 @@ from cedil.spec import Spec, SpecError
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 UNIT = 2.0  # um, the tables' reference width
 
-# Wiring on each ring net, summed per net from the "rc" extraction of the layout of an
-# earlier design of the sizer (doc/sizer.md). A3 and B3 hold about 4 fF of coupling to
-# the buffer inputs.
-WIRING = {"A1": 27.1e-15, "A2": 24.9e-15, "A3": 32.0e-15, "B1": 34.5e-15, "B2": 23.2e-15, "B3": 34.2e-15}
+# Wiring on each ring net, summed per net by `python3 -m cedil wiring` from the "rc" extraction
+# of the compact layout of these sizes (Layout of wake-rx-400, Wiring). A3 and B3 carry the
+# buffer capacitors' bottom plates.
+WIRING = {"A1": 15.7e-15, "A2": 11.7e-15, "A3": 18.7e-15, "B1": 14.8e-15, "B2": 11.9e-15, "B3": 19.1e-15}
 NO_WIRING = dict.fromkeys(WIRING, 0.0)
 
 # drain capacitance per um at VDS 0.4 V and tt, from an AC reading that tests/test_sizer.py repeats
@@ -59,7 +61,10 @@ MIRROR_LENGTH = 0.5
 # stopped switching (Sizer of wake-rx-400, Output buffer).
 BUFFER_RESISTOR_LENGTH = 20.0  # um
 
-RING_SHARE = 0.75  # of the wiring, the least own capacitance of a ring node
+# Least own capacitance of a ring node, as a share of the smallest wiring. At 0.75 the rings
+# shrank with the compact layout's wiring and the extracted block free-ran at 59% of the
+# schematic's frequency at every code. At 2 the model gives 208 uA at tt and 100 mV.
+RING_SHARE = 1.5
 
 # Each latch inverter fights its node's edge until the other ring's node crosses, so the
 # latches are kept at a sixth of the ring. At a third, the extracted block at ss, -20 C
@@ -77,12 +82,26 @@ MOST_INJECTOR_UNITS = 12
 PMOS_SHARE = 0.5  # quiescent current of the PMOS pair over the NMOS pair's
 TOP_CODE_CURRENT = 230e-6  # A from VDDC at tt, top code, stronger amplitude (the plan's budget)
 
+# Each trim step in the locked-state centre, as a share of the lower code's frequency, is
+# held to this share of the smallest locking range over the nine corners at the weaker
+# amplitude (Cedil architecture, Circuit)
+STEP_SHARE = 0.6
+CORNER_NAMES = tuple(name for name, _, _ in CORNERS)
+
 # An injector's drain sits near ground for about half of each output period, where the
 # device leaves saturation and its current collapses. This share of the tables' rise of
 # the mean current and of their second harmonic is counted. It is set from the NMOS
 # pair's mean current in the calibration design at 200 mV (doc/sizer.md).
 INJECTOR_SATURATION = 0.3
-SETTLING = math.log(100)  # time constants for the phase to settle within 1% of its first error
+
+# A 0.35 um res_high_po, per um of length and for its two heads, from an op reading at tt
+# and 0.6 V of 5, 20 and 40 um that tests/test_sizer.py repeats
+POLY_RESISTANCE_PER_UM = 995.0  # ohm
+POLY_HEAD_RESISTANCE = 970.0  # ohm
+
+# phase between the ring and the injection when the injection starts, the median of a
+# uniformly random phase
+STARTING_PHASE = math.pi / 2  # rad
 
 
 class SizingError(SpecError):
@@ -301,19 +320,101 @@ class Lock:
     time: float
 
 
+@dataclass
+class Startup:
+    """How the NMOS injectors' bias comes up after power-up."""
+
+    slew: float  # s, for the feed current to charge VBN's node to its final voltage
+    constant: float  # s, of the exponential settling that follows
+    current: float  # A, the NMOS pair's quiescent current
+
+
+def bias_startup(spec: Spec, sizes: Sizes, corner: str, tables) -> Startup:
+    """VBN from power-up, with every node discharged.
+
+    The feed current charges VBN's node, which carries each NMOS injector's coupling
+    capacitor through its bias resistor, until the replica diode takes the current
+    over. The rest decays with the node's capacitance over the diode's gm, plus the RC
+    of each resistor and its capacitor."""
+    point = bias(sizes, spec, corner, tables)
+    coupling = MIM_DENSITY * sizes.coupling_cap_side ** 2
+    resistor = POLY_RESISTANCE_PER_UM * sizes.bias_resistor_length + POLY_HEAD_RESISTANCE
+
+    def gate(size: Fet) -> float:
+        return width(size) * lookup(NFET, corner, "cgg", size.l, point.vbn, point.vbn, tables)
+
+    branch = coupling + gate(sizes.injector_n)
+    node = 2 * branch + gate(sizes.replica_n) + gate(sizes.replica_sink) + gate(sizes.return_n)
+    gm = width(sizes.replica_n) * lookup(NFET, corner, "gm", sizes.replica_n.l, point.vbn, point.vbn, tables)
+
+    # the feed gives less as VBN rises and its VSD shrinks
+    voltages = np.linspace(0.0, point.vbn, 9)
+    feed = np.array([mirror_current(spec, sizes, sizes.replica_feed, spec.vddc - voltage, point, corner, tables)
+                     for voltage in voltages])
+    slew = float(np.trapezoid(node / feed, voltages))
+
+    current = 2 * point.replica_current_n * width(sizes.injector_n) / width(sizes.replica_n)
+    return Startup(slew, node / gm + resistor * branch, current)
+
+
+def lock_time(startup: Startup, span: float, frequency: float, ring_current: float) -> float:
+    """Seconds from the lock bench's enable until the output's phase lies within the lock
+    test's drift.
+
+    Two errors decay together. While the NMOS pair's bias is short, the pair draws that
+    much less out of ring A. By the charge model the rings then run fast by the
+    shortfall over their current, and the locked phase sits off its final value by
+    that offset over the half range. The phase that the injection starts with settles
+    by Adler's equation, at the half range in rad/s. The PMOS pair's bias, which
+    follows VBN through the sink, is left out (Sizer of wake-rx-400, Misses)."""
+    half_range = math.pi * span * frequency
+
+    def phase(time: float) -> float:
+        """Both errors in output periods, at a time after the enable."""
+        since = ENABLE + time - startup.slew
+        shortfall = startup.current * math.exp(-max(since, 0.0) / startup.constant)
+        held = shortfall / ring_current / (math.pi * span)
+        settling = math.atan(math.tan(STARTING_PHASE / 2) * math.exp(-half_range * time)) / math.pi
+        return held + settling
+
+    early, late = 0.0, startup.constant + 1 / half_range
+    for _ in range(60):
+        if phase(late) <= DRIFT_LIMIT:
+            break
+        early, late = late, 2 * late
+    else:
+        raise ValueError(f"the phase is still {phase(late):g} of an output period after {late:g} s")
+    for _ in range(60):
+        middle = (early + late) / 2
+        if phase(middle) > DRIFT_LIMIT:
+            early = middle
+        else:
+            late = middle
+    return late
+
+
 def lock(spec: Spec, sizes: Sizes, corner: str, amplitude: float, vr: float, operating: Operating,
-         wiring: dict, tables) -> Lock:
-    """Locking range and lock time from the Adler-type limit of the current-reuse ILFM paper."""
+         wiring: dict, tables, saturate: bool = False) -> Lock:
+    """Locking range from the Adler-type limit of the current-reuse ILFM paper, and the
+    lock time that the lock bench measures. With saturate, an injection past the limit
+    takes the full angle, and so the doubler's ceiling, instead of raising."""
     iso = oscillation_current(sizes, corner, vr, wiring, tables)
     single = (operating.injected_n.second + operating.injected_p.second) / 2
     gm = single / amplitude
 
     # the NMOS pair on A1 and the PMOS pair on B1 inject into the one differential node pair
     ratio = injection.injection_ratio(gm, amplitude, iso, injection.DUAL_INJECTION)
-    angle = injection.alpha_max(gm, amplitude, iso, injection.DUAL_INJECTION)
+    if saturate and ratio >= 1:
+        angle = math.pi / 2
+    else:
+        angle = injection.alpha_max(gm, amplitude, iso, injection.DUAL_INJECTION)
     span = range_from_angle(angle)
-    half_range = math.pi * span * spec.output_frequency
-    return Lock(ratio, angle, span, SETTLING / half_range)
+
+    # the rings' current at this point, by the charge model
+    ring = RingModel(sizes, corner, tables, wiring)
+    current = operating.frequency * RING_CHARGE_FACTOR * sum(ring.node_capacitances(vr).values()) * vr
+    time = lock_time(bias_startup(spec, sizes, corner, tables), span, operating.frequency, current)
+    return Lock(ratio, angle, span, time)
 
 
 def check(spec: Spec) -> None:
@@ -495,16 +596,48 @@ def size(spec: Spec, tables=gmid.TABLES) -> Sized:
         notes.append(f"the model gives {100 * reach:.1f}% at tt and {weak:g} V, short of the "
                      f"{100 * target:.1f}% aimed at")
 
-    # DAC: the eight codes cover every corner at both amplitudes, as far as the top code's
-    # current at tt allows
+    # DAC: the eight codes cover every corner at both amplitudes, and every step stays within
+    # STEP_SHARE of the smallest locking range. A wider unit on the same base widens the
+    # first step, a binary DAC's widest, and draws more at the top code, so each base is
+    # tried with the least unit that covers. The trials go by the top code's width, which
+    # sets its current at tt.
     needed = {(corner, amplitude): needed_width(spec, chosen, corner, amplitude, WIRING, tables)
               for corner, _, _ in CORNERS for amplitude in spec.injection_amplitudes}
     low, high = min(needed.values()), max(needed.values())
     steps = 2 ** spec.trim_bits - 1
-    unit = max(1, math.ceil((high - low) / steps / UNIT))
-    span = unit * UNIT * steps
-    base_units = max(1, math.floor((low - (span - (high - low)) / 2) / UNIT))
-    sizes = replace(chosen, dac_base=fet(base_units, MIRROR_LENGTH), dac_unit=fet(unit, MIRROR_LENGTH))
+    trials = sorted(((base_units, max(1, math.ceil((high - base_units * UNIT) / steps / UNIT)))
+                     for base_units in range(1, math.floor(low / UNIT) + 1)),
+                    key=lambda pair: (pair[0] + steps * pair[1], -pair[0]))
+    # A trial is judged first at tt and the weaker amplitude alone, an eighteenth of the full
+    # rule's points. One that fails there fails at all nine corners, whose smallest range is no
+    # wider than tt's. The widest base has the narrowest first step, so when it fails at tt no
+    # trial holds and the search is skipped, which keeps a build to a few seconds.
+    def holds_at_tt(trial):
+        frequencies, ranges = trim_figures(spec, trial, tables, ("tt",), (weak,))
+        return step_rule(frequencies, ranges, ("tt",), (weak,))
+
+    def dac(base_units, unit):
+        return replace(chosen, dac_base=fet(base_units, MIRROR_LENGTH), dac_unit=fet(unit, MIRROR_LENGTH))
+
+    sizes = None
+    if trials and holds_at_tt(dac(*max(trials))).holds:
+        for base_units, unit in trials:
+            trial = dac(base_units, unit)
+            if holds_at_tt(trial).holds and trim_steps(spec, trial, tables).holds:
+                sizes = trial
+                break
+
+    # None holds: the widest base that covers, whose steps come nearest the rule. A span
+    # centred on the widths needed left a gap between codes 0 and 1 at ff, -20 C and 100 mV
+    # on the extracted block, where no code locked.
+    if sizes is None:
+        sizes = dac(*max(trials))
+        judged = holds_at_tt(sizes)
+        worst = judged.worst
+        notes.append(f"no base and unit of whole {UNIT:g} um units that cover every corner keep each trim step "
+                     f"within {100 * STEP_SHARE:.0f}% of the smallest locking range at {weak:g} V, and at tt this "
+                     f"DAC steps by {100 * worst.fraction:.1f}% from code {worst.code} to {worst.code + 1} "
+                     f"against a tt range of {100 * judged.ranges['tt']:.2f}%")
     top = operate(spec, sizes, "tt", steps, strong, WIRING, tables).core
     if top > TOP_CODE_CURRENT:
         notes.append(f"the top code draws {top * 1e6:.0f} uA at tt and {strong:g} V, above the plan's "
@@ -554,6 +687,98 @@ def nearest_code(spec: Spec, sizes: Sizes, amplitude: float, wiring: dict, table
     return closest([point.frequency for point in codes], spec.output_frequency), codes
 
 
+class TrimError(ValueError):
+    """Trim figures that are missing or are not positive numbers."""
+
+
+@dataclass(frozen=True)
+class Step:
+    corner: str
+    amplitude: float  # V
+    code: int  # the lower code of the pair
+    fraction: float  # of the lower code's frequency
+
+
+@dataclass
+class TrimSteps:
+    """Every step between adjacent codes, and each corner's locking range at the weaker amplitude."""
+
+    steps: list
+    ranges: dict  # corner: fraction of the centre
+
+    @property
+    def worst(self) -> Step:
+        return max(self.steps, key=lambda step: step.fraction)
+
+    @property
+    def narrowest(self) -> str:
+        """The corner of the smallest locking range."""
+        return min(self.ranges, key=self.ranges.get)
+
+    @property
+    def limit(self) -> float:
+        return STEP_SHARE * self.ranges[self.narrowest]
+
+    @property
+    def holds(self) -> bool:
+        return self.worst.fraction <= self.limit
+
+    def worst_at(self, corner: str) -> Step:
+        return max((step for step in self.steps if step.corner == corner), key=lambda step: step.fraction)
+
+
+def positive_number(value) -> bool:
+    return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def step_rule(frequencies: dict, ranges: dict, corners: tuple, amplitudes: tuple) -> TrimSteps:
+    """The trim's steps from the centre frequency at each code, keyed by corner and amplitude,
+    against each corner's locking range. A figure that is missing or is not a positive
+    number stops the judgement."""
+    if not corners or not amplitudes:
+        raise TrimError("no corners or amplitudes to judge")
+    steps = []
+    for corner in corners:
+        if not positive_number(ranges.get(corner)):
+            raise TrimError(f"the locking range at {corner} is {ranges.get(corner)!r}, not a positive number")
+        for amplitude in amplitudes:
+            centres = frequencies.get((corner, amplitude))
+            if centres is None or len(centres) < 2:
+                raise TrimError(f"no centre frequencies of two codes or more at {corner} and {amplitude:g} V")
+            for code, centre in enumerate(centres):
+                if not positive_number(centre):
+                    raise TrimError(f"the centre at {corner}, {amplitude:g} V and code {code} is {centre!r}, "
+                                    f"not a positive number")
+            steps.extend(Step(corner, amplitude, code, (upper - lower) / lower)
+                         for code, (lower, upper) in enumerate(zip(centres, centres[1:])))
+    return TrimSteps(steps, {corner: ranges[corner] for corner in corners})
+
+
+def trim_figures(spec: Spec, sizes: Sizes, tables, corners: tuple = CORNER_NAMES,
+                 amplitudes: tuple = ()) -> tuple[dict, dict]:
+    """The laid-out model's locked-state centre at each code, corner and amplitude, all of the
+    specification's by default, and each corner's locking range at the weaker amplitude at
+    the code nearest the output frequency."""
+    weak = min(spec.injection_amplitudes)
+    frequencies, ranges = {}, {}
+    for corner in corners:
+        for amplitude in amplitudes or spec.injection_amplitudes:
+            points = [operate(spec, sizes, corner, code, amplitude, WIRING, tables)
+                      for code in range(2 ** spec.trim_bits)]
+            frequencies[corner, amplitude] = [point.frequency for point in points]
+            if amplitude == weak:
+                code = closest(frequencies[corner, amplitude], spec.output_frequency)
+                ranges[corner] = lock(spec, sizes, corner, amplitude, points[code].vr, points[code], WIRING,
+                                      tables).range
+    return frequencies, ranges
+
+
+def trim_steps(spec: Spec, sizes: Sizes, tables=gmid.TABLES) -> TrimSteps:
+    """The step rule at the nine corners and every amplitude of the specification."""
+    frequencies, ranges = trim_figures(spec, sizes, tables)
+    return step_rule(frequencies, ranges, CORNER_NAMES, tuple(spec.injection_amplitudes))
+
+
 def first_codes(sized: Sized) -> dict:
     """The code whose DAC width lies nearest the width that each corner and amplitude needs,
     where the trim search starts."""
@@ -575,7 +800,9 @@ def predictions(spec: Spec, sizes: Sizes, wiring: dict, tables=gmid.TABLES) -> d
                "amplitudes": {}}
     for amplitude in spec.injection_amplitudes:
         code, points = nearest_code(spec, sizes, amplitude, wiring, tables)
-        locked = lock(spec, sizes, "tt", amplitude, points[code].vr, points[code], wiring, tables)
+        # The schematic's lighter ring may pass the limit at the stronger amplitude, where the
+        # sizer's laid-out block does not, and its figures are then the ceiling's.
+        locked = lock(spec, sizes, "tt", amplitude, points[code].vr, points[code], wiring, tables, saturate=True)
         figures["amplitudes"][f"{amplitude:g}"] = {
             "locking_code": code,
             "centre_mhz": round(points[code].frequency / 1e6, 2),

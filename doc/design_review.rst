@@ -332,3 +332,95 @@ Figures.
        gap at ff, -20 C and 100 mV, where no code locked, and it was
        reverted. The tracking return that replaces MDCA, after a new search, is
        the next step. Until then the points stay in ``signoff/pending``.
+
+Review of the compact floorplan
+-------------------------------
+
+The compact layout puts each ring and latch stage in an inverter column, the two
+rings in two halves mirrored about a substrate strip, the DAC in rows beside the
+rings' supply rail, and the capacitors and resistors above and below (Layout of
+wake-rx-400). Before it was accepted, a reviewer who got only the specification,
+the plan and a description of the floorplan with the first extracted figures read
+it. The findings, shortened, and what the design does about each, are below.
+Figures are those of Layout of wake-rx-400 unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 62
+
+   * - #
+     - Finding
+     - State
+   * - 1
+     - The ring nets carry 13 to 15 fF of wiring against the plan's 10 fF, which
+       would keep the laid-out ring near two thirds of the schematic's frequency,
+       raise the ring current and narrow the range.
+     - Open. After the sizer was re-derived the wiring is 11.7 to 19.1 fF and the
+       extracted block free-runs at 64% of the schematic at every code. The range
+       at tt and 100 mV is above the specification's 15%. Held by ``python3 -m cedil
+       wiring``, ``python3 -m cedil free-running`` and the range bench.
+   * - 2
+     - The DAC's steps exceed 60% of the smallest locking range, so 400 MHz can fall
+       between two codes at a corner.
+     - Open. The sizer now checks the rule at every corner (Sizer of wake-rx-400,
+       Trim steps). No DAC of whole units covers every corner within it, and the
+       check is a listed miss in ``tests/test_trim.py``. The sizer then takes the
+       widest base that covers, whose steps are the narrowest.
+   * - 3
+     - The core n-wells have a tap strip at their outer edge only, and the plan asks
+       for an n-tap ring around every n-well.
+     - Open. A strip on the gap side would cross every column's gate slab. It goes
+       to the guard-ring check, whose pending row stays.
+   * - 4
+     - The buffer pfets on VDDO sit in the VDDC well, so a VDDO above VDDC forward
+       biases their sources.
+     - Open, as in the row layout. The schematic ties their bodies to VDDC too, so
+       LVS holds. A power-up with VDDO first was not run.
+   * - 5
+     - res_xhigh_po is not among the plan's devices.
+     - Not a change of this floorplan. It came with the buffer's bias resistor,
+       whose review is above, and the plan is not edited here.
+   * - 6
+     - The area is over the plan's 5,000 um2.
+     - Open. The block is 7,328 um2, within the specification's 10,000 um2.
+   * - 7
+     - The A_k and B_k latch verticals run side by side in antiphase, and stage 2's
+       output crosses stage 1 on a lane above the other ring nets.
+     - Partly handled. The extracted coupling between A1 and B1 is 1.6 fF, and the
+       lock bench found the rings in antiphase wherever a code locked at the nine
+       corners. The crossing lane is kept, since any order of three stages in a row
+       has one connection over two columns.
+   * - 8
+     - Ring A carries MDCA and the NMOS pair and ring B the PMOS pair and MDCB, so the
+       two rings are loaded differently.
+     - Open. A1 carries 15.7 fF and B1 14.8 fF.
+   * - 9
+     - The injector pairs are mirrored rather than interleaved, so a gradient in x is
+       not cancelled.
+     - Open. The worst spur of the 40 mismatch samples at tt and 200 mV was
+       -22.9 dBc against the -15 dBc stretch row, in a signoff run of this tree
+       before CI.
+   * - 10
+     - INP and INN run beside bias nets and couple 200 MHz into them.
+     - Partly handled. With INP beside VBN and INN beside IBIAS the extraction gave
+       7.0 and 5.9 fF between them. The input spines now run outermost beside a
+       supply, which left 4.2 fF from INP into VBN, most of it along their tracks in
+       the upper area's channel.
+   * - 11
+     - The buffer capacitor's bottom plate divides the swing at XA when it is on the
+       buffer side.
+     - Handled. With the top plate on A3 the extracted block's LOP stopped switching
+       at sf, -20 C and 200 mV, so the bottom plate stays on A3 and B3, at a cost of
+       2.3 fF on each.
+   * - 12
+     - A DAC leg whose fingers do not split evenly into four pieces is off centre,
+       and some devices are not whole 2 um units.
+     - Partly handled. The base's pieces differ by a finger, and
+       ``tests/test_layout.py`` holds each leg's centroid within a finger pitch of
+       the centre line. The latches are as sized, below the 2 um unit.
+   * - 13
+     - The floorplan reported no extracted comparison, no wiring after the sizer was
+       re-run, and no DRC, LVS, antenna or guard-ring result.
+     - Handled for DRC, LVS, extraction, wiring and the free-running comparison,
+       which Layout of wake-rx-400 gives. The antenna and guard-ring checks are not
+       built, and their pending rows stay.

@@ -132,13 +132,13 @@ def test_core_current_at_the_locking_and_top_codes(block, amplitude):
         f"{top.core_ua:.1f} uA at the top code against {figures['core_ua_top']:.1f} uA predicted")
 
 
-@pytest.mark.xfail(strict=True, reason="the model takes the lock time as ln(100) Adler time constants, "
-                                       "several times shorter than the runs show (doc/sizer.md)")
 @pytest.mark.parametrize("amplitude", ["0.1", "0.2"])
 def test_lock_time(block, amplitude):
     figures = block.prediction["amplitudes"][amplitude]
     result = lock.run(block.netlist, block.runs / f"time{amplitude}", code=figures["locking_code"],
                       vinj=float(amplitude), fin=block.centre(amplitude), stop=block.stop, enable=lock.ENABLE)
+    print(f"{amplitude} V, code {figures['locking_code']}: lock time {result.tlock_ns:.1f} ns simulated, "
+          f"{figures['tlock_ns']:.1f} ns predicted")
     assert within(result.tlock_ns, figures["tlock_ns"], LOCK_TIME_TOLERANCE), (
         f"lock time {result.tlock_ns:.1f} ns against {figures['tlock_ns']:.1f} ns predicted")
 

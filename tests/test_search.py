@@ -146,3 +146,12 @@ def test_a_garbled_shape_fails(shape):
     with pytest.raises(SearchError, match="shape"):
         find_code(run_at, 3, 8, TARGET, shape)
     assert calls == []
+
+
+@pytest.mark.parametrize("reading, ruled_out", [(401.9, set()), (402.1, {5, 6, 7})])
+def test_a_reading_near_the_target_rules_out_no_side(reading, ruled_out):
+    # 4 slips just above 400 MHz while 5 locks: within half a per cent the mean cannot tell the side
+    run_at, calls = ring({5}, speeds={4: reading, 3: 380.0, 2: 370.0, 1: 360.0, 0: 350.0})
+    found = find_code(run_at, 4, 8, TARGET)
+    assert found.ruled_out >= ruled_out and not (found.ruled_out & {5} - ruled_out)
+    assert found.code == (5 if not ruled_out else None)

@@ -93,6 +93,36 @@ def test_range_follows_the_angle_and_stops_at_the_ceiling():
     assert sizer.range_from_angle(math.pi / 2) == pytest.approx(2 / 3)
 
 
+@pytest.mark.parametrize("length", [5.0, 20.0, 40.0])
+def test_bias_resistor_matches_an_op_reading(tmp_path, length):
+    deck = (f"* one res_high_po\n{ngspice.header('tt', 27)}v1 a 0 dc 0.6\n"
+            f"xr a 0 0 sky130_fd_pr__res_high_po_0p35 L={length}\n"
+            ".control\nop\nlet resistance = 0.6 / abs(i(v1))\nprint resistance\n.endc\n.end\n")
+    run = ngspice.run(deck, tmp_path, expect=("resistance",))
+    expected = sizer.POLY_RESISTANCE_PER_UM * length + sizer.POLY_HEAD_RESISTANCE
+    assert run.figures["resistance"] == pytest.approx(expected, rel=0.02)
+
+
+def test_lock_time_waits_for_the_bias_then_for_the_adler_settling():
+    # VBN reaches its final value 50 ns after power-up, 30 ns after the enable, and the
+    # NMOS pair's 30 uA shortfall then falls by e every 10 ns. Against 120 uA in the
+    # rings and a 20% range, the phase it holds is 0.005 of a period once the shortfall
+    # is 30 uA / 79.58, 10 ns x ln(79.58) = 43.77 ns later.
+    startup = sizer.Startup(slew=50e-9, constant=10e-9, current=30e-6)
+    assert sizer.lock_time(startup, 0.2, 400e6, 120e-6) == pytest.approx(73.77e-9, abs=0.01e-9)
+
+    # With the bias settled before the enable, a quarter turn settles to 0.005 of a period
+    # in ln(1 / tan(0.005 pi)) = 4.154 Adler time constants of 1 / (pi 0.2 x 400 MHz).
+    settled = sizer.Startup(slew=0.0, constant=1e-12, current=30e-6)
+    assert sizer.lock_time(settled, 0.2, 400e6, 120e-6) == pytest.approx(4.154 / (math.pi * 0.2 * 400e6), rel=1e-3)
+
+
+def test_lock_time_grows_with_the_coupling_capacitors(sizes):
+    times = [sizer.predict_lock(SPEC, replace(sizes, coupling_cap_side=side), "tt", 0.1, sizer.NO_WIRING,
+                                sizer.gmid.TABLES).time for side in (7.0, 10.0, 14.0)]
+    assert times[0] < times[1] < times[2]
+
+
 def test_area_is_the_footprint_over_the_fill(sizes):
     total = sum(sizer.footprint(device) for device in circuit.devices(sizes))
     assert sizer.area(sizes) == pytest.approx(total / sizer.FILL)

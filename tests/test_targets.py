@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 SPEC = load(ROOT / "specs/wake-rx-400.yaml")
 
-# laid-out figures of predicted.json for the committed specification
+# written laid-out figures in the form of predicted.json
 PREDICTED = {"laid_out": {"amplitudes": {"0.1": {"lock_pct": 18.1, "core_ua_locking": 206.34},
                                          "0.2": {"lock_pct": 66.67, "core_ua_locking": 243.52}}}}
 
@@ -145,17 +145,29 @@ def run_build(case: str, folder: Path, monkeypatch, capsys) -> subprocess.Comple
     return subprocess.CompletedProcess(arguments, status, output.out, output.err)
 
 
-@pytest.mark.parametrize("case, block, field, figure, problem", [
+def written_current(amplitude: str, current: float):
+    """The build's sizer, with the laid-out current at the locking code written in."""
+    record = build.sizer.record
+
+    def written(spec, tables):
+        chosen, predicted = record(spec, tables)
+        predicted["laid_out"]["amplitudes"][amplitude]["core_ua_locking"] = current
+        return chosen, predicted
+    return written
+
+
+@pytest.mark.parametrize("case, block, field, figure, problem, current", [
     ("targets-range-above-prediction.yaml", "wake-rx-400", "targets.locking_range", ("0.1", "lock_pct"),
-     "the laid-out lock_pct at 0.1 V is 18.1 %, below the target of 18.2 %"),
+     "the laid-out lock_pct at 0.1 V is 39.23 %, below the target of 39.3 %", None),
     ("targets-budget-below-prediction.yaml", "wake-rx-400", "targets.core_current_budget",
-     ("0.2", "core_ua_locking"), "the laid-out core_ua_locking at 0.2 V is 252.02 uA, above the budget of 251 uA"),
-    ("wake-rx-500.yaml", "wake-rx-500", "targets.locking_range", ("0.1", "lock_pct"),
-     "the laid-out lock_pct at 0.1 V is 4.41 %, below the target of 15 %"),
+     ("0.2", "core_ua_locking"), "the laid-out core_ua_locking at 0.2 V is 251.02 uA, above the budget of 251 uA",
+     251.02),
 ])
-def test_build_refuses_a_missed_target(tmp_path, monkeypatch, capsys, case, block, field, figure, problem):
+def test_build_refuses_a_missed_target(tmp_path, monkeypatch, capsys, case, block, field, figure, problem, current):
     folder = tmp_path / "build" / block
     earlier_build(folder)
+    if current is not None:
+        monkeypatch.setattr(build.sizer, "record", written_current(figure[0], current))
     result = run_build(case, tmp_path, monkeypatch, capsys)
     assert result.returncode == 2, result.stderr
     assert f"{field}: {problem}" in result.stderr
@@ -170,13 +182,17 @@ def test_build_refuses_a_missed_target(tmp_path, monkeypatch, capsys, case, bloc
     assert not any((folder / name).exists() for name in build.DRAWN)
 
 
-@pytest.mark.parametrize("case", ["targets-range-below-prediction.yaml", "targets-budget-above-prediction.yaml"])
-def test_build_at_the_prediction_writes_the_netlist(tmp_path, monkeypatch, capsys, case):
+@pytest.mark.parametrize("case, block, current", [("targets-range-below-prediction.yaml", "wake-rx-400", None),
+                                                  ("targets-budget-above-prediction.yaml", "wake-rx-400", 252.98),
+                                                  ("wake-rx-500.yaml", "wake-rx-500", None)])
+def test_build_at_the_prediction_writes_the_netlist(tmp_path, monkeypatch, capsys, case, block, current):
+    if current is not None:
+        monkeypatch.setattr(build.sizer, "record", written_current("0.2", current))
     result = run_build(case, tmp_path, monkeypatch, capsys)
     assert result.returncode == 0, result.stderr
     rows = result.stdout.splitlines()[1:5]
     assert len(rows) == 4 and all(row.endswith(" met") for row in rows), result.stdout
-    assert all((tmp_path / "build/wake-rx-400" / name).is_file() for name in ("devices.json", "doubler.spice"))
+    assert all((tmp_path / "build" / block / name).is_file() for name in ("devices.json", "doubler.spice"))
 
 
 def test_fault_specification_differs_only_in_its_range_target():

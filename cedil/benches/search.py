@@ -14,6 +14,11 @@ from dataclasses import dataclass, field
 from typing import Callable
 
 
+# At sf, -20 C and 200 mV one code slipped at 400.03 MHz while the ring ran slow, and the
+# next code up locked.
+NEAR = 0.005
+
+
 class SearchError(RuntimeError):
     pass
 
@@ -36,6 +41,12 @@ def _direction(result, target: float) -> int:
     if math.isnan(frequency):
         return 1
     return -1 if frequency > target else 1
+
+
+def _near(result, target: float) -> bool:
+    """An output within NEAR of the target, whose mean over a run that slips at the edge of the
+    band cannot tell which side of it the ring lies."""
+    return abs(result.output_mhz * 1e6 - target) < NEAR * target
 
 
 def _next(search: Search, code: int, codes: int, target: float, shape) -> int | None:
@@ -71,7 +82,7 @@ def find_code(run_at: Callable[[int], object], first: int, codes: int, target: f
         search.result = result
         if result.locked:
             search.code = code
-        elif result.antiphase and not math.isnan(result.output_mhz):
+        elif result.antiphase and not math.isnan(result.output_mhz) and not _near(result, target):
             side = range(code) if _direction(result, target) > 0 else range(code + 1, codes)
             search.ruled_out.update(side)
         return result.locked

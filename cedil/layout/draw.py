@@ -1,7 +1,7 @@
-"""Everything the top cell draws around the device cells: pins, routing, rings, wells and labels.
+"""The drawing that the top cell is made of, and the periphery's rows, channels and labels.
 
-The rows are placed in x first, since the channel heights follow from the routing in x.
-Then the rows, the channels and the top area are stacked in y, and the shapes are drawn.
+The periphery's rows are placed in x first, since the channel heights follow from the
+routing in x. Then the rows and channels are stacked in y, and the shapes are drawn.
 """
 
 from dataclasses import dataclass, field
@@ -211,40 +211,15 @@ def trans_tuple(item) -> tuple:
     return trans.angle, trans.is_mirror(), trans.disp.x, trans.disp.y
 
 
-def route_in_x(plan: floorplan.Floorplan) -> route.RoutePlan:
-    """Columns of the rows and met4 verticals of the top area, then the tracks they need."""
-    cap_strips = [(item.instance.nets["bottom"], item.box(item.cell.bottom).center().x) for item in plan.caps]
-    floorplan.spread_resistors(plan, [x for _, x in cap_strips])
-    resistor_ends = [(net, end.x) for item in plan.resistors
-                     for net, end in zip(resistor_nets(item), floorplan.resistor_ends(item))]
-    joined = floorplan.joined_plates(plan)
-    plates = []
-    for item in plan.caps:
-        if item.instance.name in joined:
-            continue
-        plate = item.box(item.cell.top)
-        plates.append((item.instance.nets["top"], plate.left + rules.PLATE_INSET, plate.right - rules.PLATE_INSET))
-    fixed = [x for _, x in cap_strips + resistor_ends]
-    columns = {"N": fet_columns(plan.nfets, "N"), "P": fet_columns(plan.pfets, "P")}
-
-    # ring nets, then the ring's own supply, whose source columns are many
-    first = floorplan.ring_order([item.instance for item in plan.all()])
-    first += sorted({item.instance.nets["left"] for item in plan.pfets if item.instance.group == "ring"} - {SUPPLY})
-    return route.plan(columns, cap_strips + resistor_ends, fixed, plates, tuple(first))
-
-
-def resistor_nets(item) -> tuple:
-    return item.instance.nets["p"], item.instance.nets["m"]
 
 
 @dataclass
 class Stack:
-    """Heights of the rows, channels, rings and top area, from the bottom of the substrate ring."""
+    """Heights of the rows, channels and rings, from the bottom of the substrate ring."""
 
     channel_base: dict
     ntap: tuple = ()
     nwell: tuple = ()
-    ring_top: int = 0
 
     def track(self, routing: route.RoutePlan, channel: str, net: str) -> int:
         return self.channel_base[channel] + rules.TRACK_PITCH // 2 + routing.levels[channel][net] * rules.TRACK_PITCH
@@ -278,27 +253,6 @@ def stack(plan: floorplan.Floorplan, routing: route.RoutePlan) -> Stack:
     grow = rules.NWELL_OVER_TAP
     left, bottom, right, top = result.ntap
     result.nwell = (left - grow, bottom - grow, right + grow, top + grow)
-
-    # resistors in their rows, then capacitors
-    cursor = result.nwell[3] + rules.RESISTOR_TO_NWELL
-    for mirror in (False, True):
-        level = cursor
-        side = [item for item in plan.resistors if item.mirror == mirror]
-        for order in sorted({item.order for item in side}):
-            height = 0
-            for item in (item for item in side if item.order == order):
-                item.y = 0
-                outline = item.box(item.cell.bbox)
-                item.y = level - outline.bottom
-                height = max(height, outline.height())
-            level += height + rules.RESISTOR_GAP
-    if plan.resistors:
-        cursor = max(item.box(item.cell.bbox).top for item in plan.resistors) + rules.RESISTOR_TO_CAP
-    for item in plan.caps:
-        item.y = 0
-        item.y = cursor - item.box(item.cell.bbox).bottom
-    top = max([item.box(item.cell.bbox).top for item in plan.caps + plan.resistors], default=cursor)
-    result.ring_top = top + rules.CAP_TO_RING + rules.RING_WIDTH
     return result
 
 
@@ -314,7 +268,7 @@ def draw_implants(drawing: Drawing, items: list, implant: tuple) -> None:
         drawing.box(layer, outline.left, outline.bottom, outline.right, outline.top)
 
 
-def draw_routing(drawing: Drawing, plan, routing: route.RoutePlan, heights: Stack, pins: list) -> None:
+def draw_routing(drawing: Drawing, routing: route.RoutePlan, heights: Stack, pins: list) -> None:
     def track(channel, net):
         return heights.track(routing, channel, net)
 
@@ -333,28 +287,6 @@ def draw_routing(drawing: Drawing, plan, routing: route.RoutePlan, heights: Stac
         drawing.box(rules.MET4, x - half, low - end, x + half, high + end)
         drawing.via3(x, low)
         drawing.via3(x, high)
-
-    def down(net, x, start):
-        y = track("P", net)
-        drawing.box(rules.MET4, x - half, start, x + half, y - end)
-        drawing.via3(x, y)
-
-    for item in plan.resistors:
-        for net, point in zip(resistor_nets(item), floorplan.resistor_ends(item)):
-            drawing.stack(point.x, point.y)
-            down(net, point.x, point.y)
-    joined = floorplan.joined_plates(plan)
-    flexible = iter(routing.flexible)
-    for item in plan.caps:
-        strip = item.box(item.cell.bottom)
-        down(item.instance.nets["bottom"], strip.center().x, strip.bottom + rules.PLATE_INSET)
-        landing = item.box(item.cell.top).bottom + rules.PLATE_INSET
-        if item.instance.name in joined:
-            point = joined[item.instance.name]
-            drawing.box(rules.MET4, point.x - half, point.y, point.x + half, landing)
-        else:
-            net, x = next(flexible)
-            down(net, x, landing)
 
 
 def label_ports(drawing: Drawing, ports: list, routing: route.RoutePlan, heights: Stack) -> None:
@@ -376,28 +308,8 @@ def label_ports(drawing: Drawing, ports: list, routing: route.RoutePlan, heights
 
 
 def assemble(instances: list, cells: dict, ports: list):
-    """Place and route the block; returns the drawing, the floorplan and the routing plan."""
-    plan = floorplan.place(instances, cells)
-    routing = route_in_x(plan)
-    heights = stack(plan, routing)
+    """Place and route the block; returns the drawing, the block's placement and the periphery's routing."""
+    from cedil.layout import core
 
-    drawing = Drawing()
-    pins = draw_fets(drawing, plan.nfets, "N", rules.RING_WIDTH // 2)
-    pins += draw_fets(drawing, plan.pfets, "P", heights.ntap[3] - rules.RING_WIDTH // 2)
-    draw_implants(drawing, plan.nfets, rules.NSDM)
-    draw_implants(drawing, plan.pfets, rules.PSDM)
-    drawing.box(rules.NWELL, *heights.nwell)
-    drawing.ring(*heights.ntap, rules.NSDM)
-    for item in plan.caps + plan.resistors:
-        drawing.instances.append((item.cell.name, *trans_tuple(item)))
-    draw_routing(drawing, plan, routing, heights, pins)
+    return core.assemble(instances, cells, ports)
 
-    # substrate ring around everything drawn
-    reach = [x for box in drawing.shapes.get(rules.MET3, []) for x in (box[0], box[2])]
-    reach += [heights.nwell[0], heights.nwell[2]]
-    reach += [x for item in plan.all() for x in (item.box(item.cell.bbox).left, item.box(item.cell.bbox).right)]
-    margin = rules.BLOCK_MARGIN + rules.RING_WIDTH
-    drawing.ring(min(reach) - margin, 0, max(reach) + margin, heights.ring_top, rules.PSDM)
-
-    label_ports(drawing, ports, routing, heights)
-    return drawing, plan, routing

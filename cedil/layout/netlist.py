@@ -106,12 +106,19 @@ def cell_name(model: str, params: dict) -> str:
     return f"{'xhpoly' if model == EXTRA_HIGH_RESISTOR else 'hpoly'}_l{nm(params['l'])}"
 
 
+# The DAC's legs are drawn in this many pieces, two in each half of the core and mirrored
+# about the centre line, so that every leg has the same centroid.
+DAC_PIECES = 4
+
+
 def instances(circuit: Circuit) -> list:
-    """One instance for each device. A transistor's m copies, and the equal parts of a wide one,
-    become the fingers of that instance."""
+    """One instance for each device, or DAC_PIECES for a leg of the DAC. A transistor's m copies,
+    and the equal parts of a wide one, become the fingers of that instance."""
     parts = []
     for device in circuit.devices:
-        if device.is_fet:
+        if device.is_fet and device.group == "dac":
+            parts += pieces(transistor(device))
+        elif device.is_fet:
             parts.append(transistor(device))
         elif device.model == MIM:
             params = {"w": snap(device.params["w"]), "l": snap(device.params["l"])}
@@ -145,6 +152,20 @@ def transistor(device: Device) -> Instance:
     nets = {"left": device.pins["s"], "right": device.pins["d"], "gate": device.pins["g"]}
     return Instance(device.name, device.name, device.model, cell_name(device.model, params), nets,
                     device.group, device.role, params=params)
+
+
+def pieces(whole: Instance) -> list:
+    """A transistor split into DAC_PIECES instances of nearly equal finger counts, the larger
+    first, or into one a finger when it has fewer fingers than that."""
+    fingers = whole.params["nf"]
+    count = min(DAC_PIECES, fingers)
+    found = []
+    for index in range(count):
+        share = fingers // count + (1 if index < fingers % count else 0)
+        params = {**whole.params, "nf": share}
+        found.append(Instance(f"{whole.name}.{index}", whole.device, whole.model, cell_name(whole.model, params),
+                              dict(whole.nets), whole.group, whole.role, params=params))
+    return found
 
 
 def single_finger(params: dict) -> dict:

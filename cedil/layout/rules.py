@@ -19,7 +19,9 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 MET1_LABEL = (68, 5)
+MET2_LABEL = (69, 5)
 MET3_LABEL = (70, 5)
+MET4_LABEL = (71, 5)
 
 # Manufacturing grid
 GRID = 5

@@ -1,5 +1,5 @@
-# wake-rx-400 on two trim bits, with a budget just above the laid-out prediction at the
-# locking code at 0.2 V, 252.02 uA, which the build meets. The 10% range target is met.
+# wake-rx-400 on two trim bits with a budget of 253 uA and a 10% range target, which the
+# build meets with the laid-out current at the locking code written just below it.
 block: wake-rx-400
 kit: sky130
 

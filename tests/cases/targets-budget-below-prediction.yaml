@@ -1,7 +1,6 @@
-# wake-rx-400 on two trim bits, with a current budget just below the laid-out prediction
-# at the locking code at 0.2 V, 252.02 uA, which the build refuses. On two bits that code lies above
-# the centred DAC at which the sizer holds its budget, so the sizer itself does not refuse
-# it. The 10% range target is met.
+# wake-rx-400 on two trim bits with a budget of 251 uA and a 10% range target. The sizer's
+# own budget check, at code 0 of the centred DAC, keeps the laid-out current at the locking
+# code well below any budget that it accepts, so the test writes that current just above it.
 block: wake-rx-400
 kit: sky130
 

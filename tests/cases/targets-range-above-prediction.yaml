@@ -1,5 +1,6 @@
 # wake-rx-400 with a locking-range target just above the sizer's laid-out prediction at
-# 0.1 V, 18.1%, which the build refuses
+# 0.1 V, 39.23%, which the build refuses. The sizer stops adding injector units at the
+# current budget, short of the margin that it aims for
 block: wake-rx-400
 kit: sky130
 
@@ -20,7 +21,7 @@ trim_bits: 3
 
 targets:
   core_current_budget: 250 uA
-  locking_range: 18.2 %
+  locking_range: 39.3 %
 
 devices:
   nfet: nfet_01v8_lvt

@@ -1,5 +1,5 @@
 # wake-rx-400 with a locking-range target just below the sizer's laid-out prediction at
-# 0.1 V, 18.1%, which the build meets
+# 0.1 V, 39.23%, which the build meets
 block: wake-rx-400
 kit: sky130
 
@@ -20,7 +20,7 @@ trim_bits: 3
 
 targets:
   core_current_budget: 250 uA
-  locking_range: 18 %
+  locking_range: 39.2 %
 
 devices:
   nfet: nfet_01v8_lvt

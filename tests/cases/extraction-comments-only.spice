@@ -1,0 +1,3 @@
+* a netlist of comments alone
+
+* no cell was written

@@ -1,0 +1,7 @@
+* a negative capacitor
+.subckt doubler VSS
+Rw0 a1 a2 20
+Rw1 a3 b1 20
+Cw0 a1 VSS -2f
+Rw2 b2 b3 20
+.ends doubler

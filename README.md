@@ -84,6 +84,23 @@ python3 -m cedil compare build/wake-rx-400 --netlist build/extracted/doubler.spi
 the second for the extracted netlist that `make smoke` leaves. `doc/sizer.md`
 describes the sizer and gives both tables.
 
+Two targets of the layout are held against the extracted netlist that sign-off
+leaves after its extraction step, for example
+
+```
+signoff run signoff/wake-rx-400.toml --only drc,lvs,pex
+python3 -m cedil wiring build/signoff/wake-rx-400/netlists/doubler.spice
+python3 -m cedil free-running build/wake-rx-400 --netlist build/signoff/wake-rx-400/netlists/doubler.spice
+```
+
+The first sums the capacitors on each of the six ring nets and fails when any
+of them carries more than 10 fF of wiring. The second runs the lock bench's
+transient with the injection off at codes 0 to 7, at tt, on the schematic and
+on the extracted netlist. It prints the two free-running frequencies of each
+code with their ratio, and fails when the extracted ring runs slower than 75% of
+the schematic's at any code. Its sixteen runs take about six CPU minutes. The layout and
+both figures are described in `doc/layout.md`.
+
 The equations of the current-reuse ILFM paper that the sizer uses are checked
 against the paper's own figures by
 

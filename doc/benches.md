@@ -82,8 +82,11 @@ the final run and gives every figure. An unlocked run's output frequency, over i
 50 ns, tells whether the ring runs fast or slow, and the next code is one step the other
 way. The DAC's current and the ring's frequency rise with the code, so an unlocked run
 with its rings in antiphase that runs slow rules out every lower code, and one that runs
-fast every higher code. When the walk ends without a lock, every code that is neither
-tried nor ruled out is run, nearest the first code first.
+fast every higher code. A run within 0.5% of 400 MHz rules out neither side, because a
+ring that slips at the edge of its band can average to either side of the target. At sf,
+-20 C and 200 mV on the compact layout, code 3 slipped at 400.03 MHz while it ran slow, and
+code 4 locked. When the walk ends without a lock, every code that is neither tried nor
+ruled out is run, nearest the first code first.
 
 A corner where no code locks prints `locked = 0` with the runs that were made, and no
 other lock figure. Its rows then fail as "not measured" at that corner, which no zero or

@@ -17,23 +17,26 @@ Both came from probes of the schematic at tt with injectors at three times the f
 
 The sizer works at tt for the laid-out block, so each ring node carries the wiring estimate below, and then checks the DAC at all nine corners.
 
-1. **Ring.** Each stage is drawn from devices of the tables' 2 um reference width (`m` of them in parallel), nfet at 0.15 um and pfet at the specification's 0.35 um. The pfet count balances the two devices' current at VGS = 0.75 VDDC. The nfet count is the smallest whose node capacitance, gate plus drain, reaches three quarters of the smallest wiring estimate. The latches are a sixth of the ring (`LATCH_SHARE`).
+1. **Ring.** Each stage is drawn from devices of the tables' 2 um reference width (`m` of them in parallel), nfet at 0.15 um and pfet at the specification's 0.35 um. The pfet count balances the two devices' current at VGS = 0.75 VDDC. The nfet count is the smallest whose node capacitance, gate plus drain, reaches 1.5 times the smallest wiring estimate (`RING_SHARE`). The latches are a sixth of the ring (`LATCH_SHARE`).
 2. **Operating point.** VR is where the two rings draw what the DAC and the DC paths give them. A ring stage draws `RING_DRIVE` (0.6) of its driver's on-current at VGS = VR, and the frequency is the current over the charge per period, `RING_CHARGE_FACTOR` (1.34) times the six nodes' C VR. Node capacitance is the charge-averaged Cgg of the next stage and latch from the tables, drain capacitance of 0.71 fF/um (nfet) and 0.51 fF/um (pfet), the injectors and return legs on A1 and B1, the buffer's coupling capacitor in series with its gate on A3 and B3, and the wiring.
 3. **Injectors.** Each pair's current over one input period is read from the tables at the replica's bias, with the drain at its node's mean voltage. Only `INJECTOR_SATURATION` (0.3) of the rise of the mean and of the second harmonic counts, because the drain sits near ground for half of each output period. Following Section 2.1 of "A 17.8–34.8 GHz (64.6%) locking range current-reuse injection-locked frequency multiplier with dual injection technique", sin(alpha_max) = 2 gm,inj V_in / I_so, with gm,inj the pairs' mean second harmonic per volt, the factor 2 for the dual injection, and I_so the ring driver's mean on-current at VR. The range is 2 alpha_max / `RING_PHASE_SLOPE` (0.72), at most the doubler's 66.7%. The sizer takes the fewest NMOS units that reach 4/3 of the specified 15% at 100 mV, and stops earlier if 200 mV passes the Adler-type limit or if the VDDC current at tt and 200 mV passes the 250 uA budget.
 4. **Return legs.** MDCA mirrors the reference diode and MDCB the NMOS replica, each in whole units, at the quiescent current of the pair that it serves.
-5. **DAC.** For each corner and amplitude the sizer finds the DAC width that puts the free-running centre at 400 MHz. Base and unit are set so that codes 0 to 7 span all eighteen.
+5. **DAC.** For each corner and amplitude the sizer finds the DAC width that puts the free-running centre at 400 MHz. Base and unit are set so that codes 0 to 7 span all eighteen, and where some base and unit allow it, so that every step lies within 60% of the smallest locking range at 100 mV (section Trim steps).
 6. **Buffers.** The second inverter slews the 35 fF LO load in a tenth of a period, and the first drives the second with a taper of about three.
+7. **Lock time.** The lock bench starts the injection 20 ns after power-up, while the NMOS injectors' bias is still coming up. The predicted lock time runs from that enable until the phase that the bias's shortfall holds and the Adler settling of the starting phase together lie within the lock test's drift. The section Lock time gives the model and its runs.
 
-The wiring estimate per ring net comes from the "rc" extraction of the layout of an earlier design of the sizer, whose PMOS pair ran at the NMOS pair's current. The layout of the final design gave the values in the last column.
+The wiring estimate per ring net comes from the "rc" extraction of the compact layout of these sizes (Layout of wake-rx-400), summed by `python3 -m cedil wiring`. The earlier row layout's figures are beside it.
 
-| Net | Estimate (fF) | Final layout (fF) |
+| Net | Compact layout (fF) | Row layout of commit 83f73b7 (fF) |
 | --- | --- | --- |
-| A1 | 27.1 | 26.1 |
-| A2 | 24.9 | 23.7 |
-| A3 | 32.0 | 31.3 |
-| B1 | 34.5 | 29.6 |
-| B2 | 23.2 | 22.2 |
-| B3 | 34.2 | 33.2 |
+| A1 | 15.7 | 26.1 |
+| A2 | 11.7 | 23.7 |
+| A3 | 16.4 | 31.3 |
+| B1 | 14.8 | 29.6 |
+| B2 | 11.9 | 22.2 |
+| B3 | 16.7 | 33.2 |
+
+`RING_SHARE` was three quarters until the compact layout. With that share and the compact layout's wiring the sizer gave rings of one nfet and two pfet units, and the extracted block free-ran at 59% of its schematic's frequency at every code (`python3 -m cedil free-running` on that build). At 1.5 the rings are as before and the model gives 67%. At 2 it gives 74%, but 208 uA at tt and 100 mV.
 
 Four constants are set from runs rather than derived, and each is named in the code. `RING_DRIVE` and `RING_CHARGE_FACTOR` come from VR and the free-running frequency at codes 0, 5 and 7, and `INJECTOR_SATURATION` from the NMOS pair's mean current at 200 mV, all of a calibration design. `RING_PHASE_SLOPE` comes from that design's locking range at 100 mV. The calibration design had rings of 6 um and 10 um, injectors of 6 um (nfet) and 12 um (pfet), 12 um return legs and a DAC base of 36 um with a 8 um unit, with an ideal 22 fF capacitor on each ring node. It was simulated at tt in scratch probes that are not committed. Three-stage first-order stages would give a phase slope of 1.30 where 0.72 was measured.
 
@@ -46,13 +49,13 @@ Four constants are set from runs rather than derived, and each is named in the c
 | NMOS injectors and replica | 3 x 2 um and 1 x 2 um / 0.15 um, 15 uA each at rest |
 | PMOS injectors and replica | 3 x 2 um and 2 x 2 um / 0.35 um, 7.5 uA each at rest |
 | return legs | MDCA 6 x 2 um / 0.5 um, MDCB 3 x 2 um / 0.15 um |
-| DAC | reference 2 um / 0.5 um, base 29 x 2 um, unit 12 x 2 um |
+| DAC | reference 2 um / 0.5 um, base 19 x 2 um, unit 6 x 2 um |
 | trim switches | nfet 2 um / 0.15 um, pfet 2 um / 0.35 um |
 | buffers | first nfet 2 um, pfet 4 x 2 um; second nfet 2 um, pfet 4 x 2 um; bias resistor 20 um res_xhigh_po, about 114 kOhm |
 
 By the tables the PMOS pair gives about a quarter of the NMOS pair's second harmonic at the same quiescent current, so matching the two, as finding 9 of the plan's review asks, would take several times the NMOS pair's current. The PMOS pair runs at half the NMOS pair's current instead (`PMOS_SHARE`), and the model counts both pairs' second harmonics. The dual-injection factor of 2 is therefore applied to their mean, which is the sum of the two.
 
-`predicted.json` records the sizer's notes. For this design they are that four NMOS units would draw 273 uA at tt and 200 mV, that the model gives 16.5% at 100 mV against the 20% aimed at, and that the top code draws 330 uA at tt and 200 mV.
+`predicted.json` records the sizer's notes. For this design they are that no DAC of whole units covers every corner within the trim's step rule (section Trim steps), and that the top code draws 260 uA at tt and 200 mV, above the plan's 230 uA. The laid-out prediction at tt is 25.18% at 100 mV at code 1, drawing 160.68 uA, and 185.78 uA at 200 mV at code 2.
 
 ## Rules set by the lock bench
 
@@ -148,6 +151,8 @@ in Lock and range benches of wake-rx-400, section Figures.
 | 0.2 V, top code, VDDC current (uA) | 310.5 | 283.6 | +9% |
 | 0.2 V, code 0, lock time (ns) | 5.5 | 60.3 | -91% |
 
+The lock-time rows above were predicted by the former model, ln(100) Adler time constants at 400 MHz. The section Lock time holds the present model against the runs.
+
 `tests/test_predictions.py` holds these in CI with the tolerances below, each tight enough to catch a factor of 2. It also builds the second specification and holds its free-running frequencies and its range at 100 mV.
 
 | Figure | Tolerance, against the prediction | Test |
@@ -155,10 +160,46 @@ in Lock and range benches of wake-rx-400, section Figures.
 | free-running frequency, every code | 30% | `test_free_running_frequency_of_every_code` |
 | locking range, both amplitudes | 40% | `test_locking_range` |
 | VDDC current, locking and top code | 15% | `test_core_current_at_the_locking_and_top_codes` |
-| lock time | 40% | `test_lock_time`, a listed miss |
+| lock time | 40% | `test_lock_time` |
 | area, against the drawn outline | 30% | `test_area_against_the_drawn_outline` |
 
 The area estimate is the devices' footprints over a fill of 0.181, set from the layout of the sizer's first design. It gave 8,393 um2 for this design, and signoff measured 8,667 um2.
+
+## Lock time
+
+The lock time is set by the start-up of the NMOS injectors' bias. At power-up every node is discharged, and the replica's 5 uA feed charges VBN's node, which carries the 200 fF coupling capacitors of MIN5 and MIN6 through R5 and R6. In the schematic run at tt, code 0 and 0.1 V, VBN stood at 0.30 V when the injection started, and its mean over two input periods came within 1 mV of its final 0.603 V about 55 ns later. While VBN is low, the NMOS pair draws less than its quiescent current out of ring A and the rings run fast. At the enable they ran at 667 MHz, against 630 MHz once settled, so the output slipped by more than a period before it caught. Its phase then followed the offset as it decayed, and the lock test passed 58.9 ns after the enable.
+
+The runs below each remove or change one candidate cause in a scratch copy of the schematic netlist, at tt and code 0, with the input at the prediction test's frequency for each amplitude (305.4 MHz and 273.1 MHz). They are not committed. With the bias settled, the lock takes a third of the time or less, and the lock time follows the coupling capacitors nearly in proportion. A faster bias for the buffer does not shorten it.
+
+| Run | 0.1 V (ns) | 0.2 V (ns) |
+| --- | --- | --- |
+| the design | 58.9 | 54.9 |
+| VBN, VBP and the four injector gates started at their final voltages | 19.6 | 11.0 |
+| the injection enabled 150 ns after power-up | 19.6 | 11.0 |
+| VBN and the two NMOS injector gates alone started at their final voltages | 36.0 | 29.3 |
+| coupling capacitors of 7.07 um, half the area | 22.9 | 22.0 |
+| coupling capacitors of 14.14 um, twice the area | 124.4 | 128.2 |
+| R5 to R8 of 5 um instead of 20 um | 65.5 | 58.6 |
+| RBA and RBB as 20 um res_high_po | 72.0 | 58.6 |
+
+The sizer therefore models the start-up from the sizes (`bias_startup`). VBN's node holds the two coupling capacitors and the gates of the NMOS injectors, the replica, the sink and MDCB, read from the tables at VBN. The feed, a mirror of the reference at its own VSD, charges that node from zero to the replica's VBN in the slew time. The rest decays with the node's capacitance over the replica's gm, plus the RC of each bias resistor and its capacitor. The resistor is `POLY_RESISTANCE_PER_UM` times its length plus `POLY_HEAD_RESISTANCE`, from an op reading of res_high_po at tt. For the design this gives a slew of 50.1 ns and a time constant of 8.5 ns, 4.2 ns of it from the node and 4.3 ns from the 20.9 kOhm resistors. The NMOS pair's shortfall is its whole quiescent current, 30 uA, until the slew ends, and it then falls with that time constant.
+
+`lock_time` turns the shortfall into phase. By the charge model a shortfall dI runs the rings fast by dI over their current I. The half range in rad/s is pi times the range times the frequency, so the locked phase sits dI / (pi I range) of an output period off its final value. The phase that the injection starts with is taken as a quarter turn (`STARTING_PHASE`), and it settles by Adler's equation, with tan(phi/2) falling as exp(-pi range f t). The lock time is the first instant after the enable at which the two together lie within the lock test's drift limit, 0.005 of an output period. The enable and the limit are read from the lock bench.
+
+The design's rows below are printed by `python3 -m pytest -q -rP tests/test_predictions.py -k lock_time` on the tree of this report. The other rows are the scratch runs above, beside the sizer's figures for the same sizes.
+
+| Run | vinj (V) | Predicted (ns) | Simulated (ns) | Error |
+| --- | --- | --- | --- | --- |
+| the design | 0.1 | 66.4 | 58.9 | +13% |
+| the design | 0.2 | 58.4 | 54.9 | +6% |
+| coupling capacitors of 7.07 um | 0.1 | 25.5 | 22.9 | +11% |
+| coupling capacitors of 7.07 um | 0.2 | 21.3 | 22.0 | -3% |
+| coupling capacitors of 14.14 um | 0.1 | 148.1 | 124.4 | +19% |
+| coupling capacitors of 14.14 um | 0.2 | 132.6 | 128.2 | +3% |
+| R5 to R8 of 5 um | 0.1 | 53.2 | 65.5 | -19% |
+| R5 to R8 of 5 um | 0.2 | 48.2 | 58.6 | -18% |
+
+With the wiring estimate the model gives 66.3 ns at 0.1 V, code 1, and 54.4 ns at 0.2 V, code 2. The lock bench read 70 ns and 60 ns on the extracted block at those codes in the CI run of commit 602855f, with the input at 200 MHz (Lock and range benches of wake-rx-400, section Figures).
 
 ## Hand checks
 
@@ -169,11 +210,12 @@ Each kind of predicted figure is also compared at one point with a hand calculat
 - Locking range. At a ratio of 0.1 the angle is asin(0.1) = 0.1002 rad, which gives 2 x 0.1002 / 0.72 = 27.8%, and a quarter turn stops at the 66.7% ceiling (`test_range_follows_the_angle_and_stops_at_the_ceiling`).
 - Current. The VDDC current is the reference, the two replicas, the DAC, MDCA and the PMOS pair. At code 0 and 100 mV on the schematic the model gives 5 + 10 + 115.1 + 30.2 + 18.8 = 179.1 uA, against 172.6 uA in the run above.
 - Area. An nfet of four 2 um fingers at 0.15 um takes 3.3 um by 4 x 0.45 um + 1.5 um, 10.9 um2 (`test_area_is_the_footprint_over_the_fill`).
-- Lock time. At 23.9% and 502 MHz the Adler half range is 60 MHz, so the time constant is 1/(2 pi 60 MHz) = 2.7 ns, and ln(100) of them is 12 ns. The run took 60 ns, see the misses.
+- Lock time. A slew that ends 30 ns after the enable, a time constant of 10 ns, 30 uA short against 120 uA in the rings, and a 20% range hold the phase at 0.005 of a period once the shortfall has fallen by a factor of 30 / (120 x 0.005 pi 0.2) = 79.6, which is 10 ns x ln(79.6) = 43.8 ns after the slew, 73.8 ns after the enable. With the bias settled before the enable, a quarter turn settles in ln(1 / tan(0.005 pi)) = 4.15 Adler time constants (`test_lock_time_waits_for_the_bias_then_for_the_adler_settling`).
+- Bias resistor. An op reading at 0.6 V gave 5.94, 20.86 and 40.76 kOhm for res_high_po of 5, 20 and 40 um (`test_bias_resistor_matches_an_op_reading`).
 
 ## Extracted netlist
 
-`python3 -m cedil compare build/wake-rx-400 --netlist build/extracted/doubler.spice --laid-out --allowance 300 --resolution 1` holds the "rc" netlist that `make smoke` extracts against the predictions with wiring. Its lock runs leave 300 ns after the injection starts, because at 100 ns the run at the band's centre had not settled (see Misses), and it finds the edges to 1 MHz at the input. The table is that command's output on the tree of this report, which took 121 CPU minutes.
+`python3 -m cedil compare build/wake-rx-400 --netlist build/extracted/doubler.spice --laid-out --allowance 300 --resolution 1` holds the "rc" netlist that `make smoke` extracts against the predictions with wiring. Its lock runs leave 300 ns after the injection starts, because at 100 ns the run at the band's centre had not settled (see Misses), and it finds the edges to 1 MHz at the input. The table is that command's output on the tree of commit 393d063, the row layout of an earlier sizing, which took 121 CPU minutes. It has not been repeated on the compact layout, whose figures at sign-off are in the section Targets.
 
 | Figure | Predicted | Simulated | Error |
 | --- | --- | --- | --- |
@@ -200,16 +242,17 @@ With the wiring in place the model's frequencies fall within 7%, since its const
 
 ## Targets
 
-| Target | Reached | Run |
-| --- | --- | --- |
-| locking range on the schematic at tt, one code, both amplitudes, at least 20% | 23.9% at 100 mV and 52.7% at 200 mV, at code 0 | the schematic table |
-| locking range on the extracted netlist at tt, at least 15% | 13.6% at 100 mV, missed; 49.1% at 200 mV | the extracted table |
-| VDDC current at the top code, at most 230 uA | 261.7 uA at 100 mV and 273.3 uA at 200 mV on the extracted netlist, missed | the extracted table |
-| core area within 10,000 um2 | 8,667 um2 | `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` |
+The figures on the extracted block are those of the lock and range benches in `python3 -m cedil bench`, run at tt on the netlist that `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` leaves for the tree of this report, before CI (Layout of wake-rx-400, Targets, gives the layout's own).
 
-The extracted range at 100 mV is missed after the three attempts below, with 13.6% as the best figure. It is limited by the current budget. Each NMOS injector unit adds 15 uA at rest that MDCA returns from VDDC, and the wiring, larger than the ring's own capacitance, sets the rings' current at 400 MHz. A fourth unit would take the current at tt and 200 mV to 271 uA by the model, over the row's 250 uA. The next levers are the ones that free current: AC-coupled injector drains (finding 11 of the sizer's review), which would take the return legs out of the budget, and shorter ring tracks, whose coupling across the centre line makes up much of the wiring.
+| Target | Reached |
+| --- | --- |
+| locking range on the extracted netlist at tt and 100 mV, at least 15% | 18.34% at code 2 (338.9 to 407.3 MHz at the output), predicted 23.29% |
+| core current at the locking code at tt, at most 250 uA | 156.6 uA at 100 mV (code 2) and 177.1 uA at 200 mV (code 3) |
+| spur at tt | -51.5 dBc at 100 mV and -39.8 dBc at 200 mV |
+| lock time at tt | 70 ns at 100 mV and 60 ns at 200 mV |
+| core area within 10,000 um2 | 7,318 um2 |
 
-The top-code current is missed too. The DAC's span covers the eighteen corner and amplitude centres, and by the model ss at -20 C and 200 mV needs 2.8 times the DAC width of ff at 85 C and 100 mV, because VR rises towards VDDC there and the DAC legs leave saturation. At tt the top code therefore draws far more than 400 MHz needs. The binding row holds the current at the code that the search finds, 209 uA at 100 mV and 236 uA at 200 mV on the extracted netlist.
+The earlier row layout reached 13.6% at 100 mV on the extracted netlist with an earlier sizing, and 13.05% in the CI run of 602855f. The compact layout roughly halved the wiring on each ring net, and the injection ratio and the range rose with it.
 
 ## Attempts at the range target
 
@@ -219,13 +262,35 @@ Three designs were simulated on the way to the one above.
 2. The same with injectors at four times their replicas, and variants with rings of 4 um and 8 um. At 100 mV the band reached from 170 to 200 MHz, at least 16%, and the blocks drew 223 to 258 uA at their lock codes. The smaller rings did not reach 400 MHz with the DAC that the probes gave them.
 3. The sizer's design. With the PMOS pair at the NMOS pair's current, the budget allowed two NMOS units and the model gave 12.2% on the laid-out block. With the PMOS pair at half that current it allowed three, which gave 16.2% by the model and 13.6% on the extracted netlist.
 
+## Trim steps
+
+The plan holds each step of the trim to 60% of the smallest locking range at 100 mV over the nine corners (Cedil architecture, Circuit). The sizer judges this on its laid-out model with `trim_steps`. At each corner and amplitude it takes the locked-state centre at all eight codes, and each step as a share of the lower code's frequency. At each corner it takes the range at 100 mV at the code nearest 400 MHz, as the predictions do at tt. The rule holds when the widest of the 126 steps is at most `STEP_SHARE` (0.6) of the smallest of the nine ranges.
+
+The DAC's base and unit are searched in whole 2 um units among those whose codes cover the widths that the eighteen corner and amplitude points need. Each base is tried with the least unit that covers, in order of the top code's width and so of its current at tt, and the first trial that holds is taken. The widest base has the narrowest first step, so when it breaks the rule at tt no trial is tried. If none holds, the sizer keeps the widest base that covers, whose steps come nearest the rule, and records the step at tt among the notes in `predicted.json`. It kept a span centred on the needed widths before, a base of 15 and a unit of 6 on the compact layout, and on the extracted block no code locked at ff, -20 C and 100 mV, where code 0 ran at 328.5 MHz and code 1 at 420.2 MHz in a signoff run of this tree before CI.
+
+For wake-rx-400 none holds. The table gives the worst step at each corner for the design's DAC, a base of 19 x 2 um and a unit of 6 x 2 um. It is the output of `python3 doc/figures/trim_table.py specs/wake-rx-400.yaml` on the tree of this report.
+
+| Corner | Codes | Amplitude (V) | Step (%) | Range at 0.1 V (%) |
+| --- | --- | --- | --- | --- |
+| tt | 0 to 1 | 0.2 | 22.5 | 25.18 |
+| ss_cold | 0 to 1 | 0.2 | 27.2 | 29.89 |
+| ss_hot | 0 to 1 | 0.2 | 20.4 | 18.86 |
+| ff_cold | 0 to 1 | 0.2 | 22.9 | 32.62 |
+| ff_hot | 0 to 1 | 0.2 | 18.7 | 18.86 |
+| sf_cold | 0 to 1 | 0.2 | 29.8 | 36.28 |
+| sf_hot | 0 to 1 | 0.2 | 22.7 | 20.25 |
+| fs_cold | 0 to 1 | 0.2 | 19.4 | 25.99 |
+| fs_hot | 0 to 1 | 0.2 | 15.9 | 16.80 |
+
+The limit is 60% of the 16.80% at fs_hot, 10.08%, and every corner's worst step exceeds it. The widest, 29.8% at sf_cold and 0.2 V, is 3.0 times the limit. The base can be no wider than the narrowest width needed, at ff_hot and 0.1 V, and seven units must reach the widest, at ss_cold and 0.2 V, so the first step adds at least a quarter of the base's width. At sf_cold and 0.2 V the frequency rises almost in proportion. The rule is held on the sizer's figures in `tests/test_trim.py` as a listed miss.
+
 ## Misses
 
-- **Lock time.** The schematic runs take 60 ns and the extracted ones 76 and 109 ns, where the Adler time constant gives 6 to 23 ns. Something slower than the Adler dynamics sets the lock time, possibly the re-settling of the rings' operating point, IBIAS and the buffer's bias when the injection starts. At 100 mV the extracted block misses the specification's 100 ns, and `make smoke`, whose 200 ns run has the injection on from the start, ends with the phase still drifting by 0.0073 of an output period against the lock test's 0.005. The test is a listed miss.
+- **Lock time.** The model holds the design's schematic within 13% (section Lock time), but it leaves out two things whose errors offset in this design. It counts the NMOS pair alone, although the PMOS pair's bias follows VBN through the sink and comes up later. It also takes the charge model's sensitivity for the NMOS pair's shortfall. In scratch free-running runs of the schematic at code 0, 6 uA drawn from A1 moved the rings from 630.4 to 620.8 MHz (-1.5%), 6 uA pushed into B1 moved them to 637.9 MHz (+1.2%), and 6 uA drawn from VR to 612.1 MHz (-2.9%), where the charge model gives about 5%. With R5 to R8 at 5 um the NMOS side settles sooner, the PMOS side sets the end of the lock, and the model falls 18 to 19% short. With the bias settled before the injection starts, the Adler settling alone took 19.6 ns at 0.1 V and 11.0 ns at 0.2 V, where the model gives 9.1 and 3.5 ns. At 0.1 V that run's band reached from 265.0 to 321.1 MHz at the input, 19.2% against the 22.7% predicted, and the test's input of 305.4 MHz lay 44% of the half band above its centre, which slows the settling.
 - **Free-running frequency.** The model runs 14% to 17% fast on the schematic, because its constants were set with wiring on each node. The band centre inherits the error.
 - **200 mV range.** The model gives 66.7% and 64.9% at 200 mV, where the runs gave 52.7% on the schematic and 49.1% on the extracted netlist. The injection ratio there is 0.23 to 0.36, outside the small-angle regime in which the linear phase slope was set. Since the buffer's bias resistor became 114 kOhm (section Output buffer), the schematic locks over 31.1% at 200 mV in the prediction test, outside its 40% tolerance. The old 22 kOhm resistor, driven from the inverter's output, loaded A3 and B3 with a loss that widened the band, and the model has no term for it. The 200 mV case is a listed miss in `tests/test_predictions.py`.
 - **PMOS pair.** Its second harmonic is about a quarter of the NMOS pair's, against finding 9 of the plan's review.
-- **Corners and mismatch.** The predictions are for tt only. The DAC's coverage of the other corners rests on the model, which was not checked there. The binary legs give unequal steps in frequency. By the laid-out model at tt they shrink from 13.6% between codes 0 and 1 to 3.3% between codes 6 and 7, and the lowest steps, which the fast corners use, are wider than two thirds of the predicted 16% range. The rule that some code lies within a third of the range of 400 MHz may therefore fail at ff.
+- **Corners and mismatch.** The predictions are for tt only. The DAC's coverage of the other corners rests on the model, which was not checked there. The binary legs give unequal steps in frequency, and the lowest, which the fast corners use, breaks the plan's step rule at every corner (section Trim steps). The rule that some code lies within a third of the range of 400 MHz may therefore fail at ff.
 
 ## Refusal of a specification
 
@@ -234,15 +299,16 @@ laid-out block against the specification's targets. The laid-out figures are use
 they carry the wiring of the ring nets, as the signed-off block does. At every injection
 amplitude the locking range `lock_pct` must reach `targets.locking_range`, and the core
 current at the locking code `core_ua_locking` must stay within
-`targets.core_current_budget`. For wake-rx-400 moved to 250 MHz in and 500 MHz out
-(`tests/cases/wake-rx-500.yaml`) the build prints the rows below.
+`targets.core_current_budget`. For wake-rx-400 with a 39.3% range target
+(`tests/cases/targets-range-above-prediction.yaml`) the build prints the rows below. The
+sizer adds injector units towards 4/3 of the target until the current budget stops it.
 
 | Field | Amplitude | Laid-out figure | Target | Predicted | Result |
 | --- | --- | --- | --- | --- | --- |
-| targets.locking_range | 0.1 V | lock_pct | at least 15% | 4.41% | missed |
-| targets.locking_range | 0.2 V | lock_pct | at least 15% | 18.32% | met |
-| targets.core_current_budget | 0.1 V | core_ua_locking | at most 250 uA | 239.23 uA | met |
-| targets.core_current_budget | 0.2 V | core_ua_locking | at most 250 uA | 243.19 uA | met |
+| targets.locking_range | 0.1 V | lock_pct | at least 39.3% | 39.23% | missed |
+| targets.locking_range | 0.2 V | lock_pct | at least 39.3% | 66.67% | met |
+| targets.core_current_budget | 0.1 V | core_ua_locking | at most 250 uA | 195.5 uA | met |
+| targets.core_current_budget | 0.2 V | core_ua_locking | at most 250 uA | 230.78 uA | met |
 
 Each missed row is named on the standard error with both figures, and the build exits
 with status 2. It keeps `sizes.json` and `predicted.json` for inspection. The device list,
@@ -253,11 +319,11 @@ figure that is missing or is not a positive number stops the build with status 1
 The sizer itself refuses two kinds of specification with an error that names the field.
 These are a locking range at or above a doubler's ceiling, and a current budget that a
 single injector unit already exceeds at tt. The sizer holds the budget at code 0 with the
-DAC centred on the output frequency, whereas the build holds it at the locking code, which
-can draw more when the trim steps are coarse. On two trim bits, wake-rx-400 draws 252.02 uA
-at its locking code at 200 mV by the model. The build refuses this against a budget of
-251 uA (`tests/cases/targets-budget-below-prediction.yaml`), although the sizer kept three
-injector units within that budget.
+DAC centred on the output frequency, whereas the build holds it at the locking code. With
+the compact layout's wiring the locking code draws less than the sizer's own check, so no
+specification that the sizer accepts reaches the build's budget refusal. Its test writes the
+laid-out current at the locking code just above the budget instead
+(`tests/cases/targets-budget-below-prediction.yaml`).
 
 The specification reader refuses a supply above the top of the tables' voltage grids, 1.2 V
 (`cedil.gmid.HIGHEST_SUPPLY`), naming `supplies.vddc` or `supplies.vddo`. All of these

@@ -1,0 +1,120 @@
+# Layout of wake-rx-400
+
+The layout is drawn by `python3 -m cedil layout build/wake-rx-400`. Magic's sky130 generators draw one cell for each distinct device, and a KLayout script places the cells and draws the wiring, taps, wells and labels in the top cell. The GDS is built in CI and never committed.
+
+![Floorplan](figures/floorplan.png)
+
+The figure shows every placed device of the build of the tree of this report as a box, coloured by its part (`python3 doc/figures/plot_floorplan.py build/wake-rx-400 doc/figures/floorplan.png`). The dotted line is the block's vertical centre line, x = 0, about which the substrate ring is symmetric.
+
+## Floorplan
+
+From the bottom up the block holds the periphery, the lower area, the core's lower half, a p+ substrate strip on VSS across the whole block, the core's upper half and the upper area. A p+ substrate ring on VSS surrounds everything.
+
+The core's upper half holds ring A and its latch inverters, and the lower half holds ring B and its latch inverters. The lower half is drawn by the same code as the upper one and mirrored in y about the centre strip. From the centre strip outwards each half has these rows.
+
+| Row | Contents |
+| --- | --- |
+| nfet row | the nfets of the columns below, gate contacts facing outwards, sources strapped to the centre strip |
+| gap | a landing zone, two met3 lanes, a landing zone, crossed by each column's met1 gate slab and met2 drain vertical |
+| pfet row | the pfets of the columns, in the half's n-well, gate contacts facing the gap |
+| rails | a met2 VDDC rail, then a met2 rail with VR over the rings and VDDO over the buffers |
+| DAC lanes | four met3 lanes, IBIAS, G0, G1 and G2, fed from their spines |
+| DAC row | two pieces of each DAC leg, drains on a met2 bar brought down to VR between the legs, sources on the n-tap |
+| n-tap | an n+ strip on VDDC along the outer edge of the n-well |
+
+The columns of a half, from left to right, are shared by both halves.
+
+| Column | Upper half (ring A) | Lower half (ring B) |
+| --- | --- | --- |
+| dummy | nfet and pfet on their rails | nfet and pfet on their rails |
+| buffer second | MBSAP over MBSAN, output LOP | MBSBP over MBSBN, output LON |
+| buffer first | MBFAP over MBFAN | MBFBP over MBFBN |
+| stage 3 | MA3P over MA3N, then latch MLA3 | MB3P over MB3N, then latch MLB3 |
+| left | MDCA over MIN5 | MIP7 over MDCB |
+| stage 1 | MA1P over MA1N, then latch MLA1 | MB1P over MB1N, then latch MLB1 |
+| right | MIN6 | MIP8 |
+| stage 2 | MA2P over MA2N, then latch MLA2 | MB2P over MB2N, then latch MLB2 |
+| dummy | nfet and pfet on their rails | nfet and pfet on their rails |
+
+An inverter column is a pfet above its nfet. Their gate contacts are joined by one met1 slab across the gap, and their drains by a met2 bar over each row's drain strips and one met2 vertical between the ring and latch columns of the stage. Stage 1 is centred on x = 0, so stage 3 drives stage 1 and stage 1 drives stage 2 on the gap's lower lane, each one column group to the right, and stage 2's output crosses stage 1 to stage 3 on the upper lane. Latch k of ring A, with input B_k and output A_k, stands right of ring A's stage k, and its gate is reached from the lower half on a met3 vertical that passes both nfet rows and the centre strip. Latch k of ring B is reached from the upper half in the same way.
+
+The injector devices stand against stage 1 on either side at mirrored x, the right one drawn mirrored, and so do their capacitors C5 to C8 and resistors R5 to R8 in the areas. The injector gates and the return legs' gates (IBIAS for MDCA, VBN for MDCB) land in the gap from met4 verticals that come down from the areas. Each DAC leg is drawn as four pieces, two in each DAC row at mirrored x, so that its centroid lies on x = 0. A leg of fewer than four fingers has one piece a finger.
+
+Each area holds two rows of horizontal poly resistors, a channel of met3 tracks and then the capacitors. The buffer capacitors CBA and CBB keep their bottom plates on A3 and B3 (Design review findings, Review of the compact floorplan, finding 11). Met4 spines beside the core join the two halves and the periphery. From the core outwards, VBN, VDDO and INP run on the left, and IBIAS, G0, G1, G2, VR, VBP, VDDC and INN on the right, so that each input runs beside a supply. The periphery holds the reference, the injector replicas and the trim logic in the earlier layout's style, an nfet row and a pfet row with a channel of met3 tracks between them.
+
+Every row of the core, each DAC row and each periphery row ends in a dummy on its rail.
+
+## Targets
+
+The figures below are of the build of the tree of this report, whose sizes the sizer derived with the wiring table that this layout gave (Sizer of wake-rx-400, Method). The wiring and element counts come from `python3 -m cedil wiring` on the netlist that `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` leaves, and the frequencies from `python3 -m cedil free-running build/wake-rx-400 --netlist` on the same netlist. drc, lvs and pex pass.
+
+| Target | Reached |
+| --- | --- |
+| laid-out free-running frequency at every code, at least 75% of the schematic's | 64.1% to 64.8%, missed |
+| wiring on each of A1, A2, A3, B1, B2 and B3, at most 10 fF | 11.7 to 19.2 fF, missed |
+| core area, at most 5,000 um2 | 7,328 um2, missed (the specification's limit is 10,000 um2) |
+
+The three targets are missed, and the block still meets the specification's locking range (Sizer of wake-rx-400, Targets). The compact layout took the wiring of every ring net to between a half and three fifths of the row layout's, but the sizer's rings shrink with their wiring (`RING_SHARE`), so the laid-out share of the frequency rose only from 57% to 64%. The area is set by the DAC rows, 48 um wide, and the resistors of 24.5 um in the areas.
+
+## Wiring
+
+| Net | Compact layout (fF) | Row layout of commit e0d2a82 (fF) |
+| --- | --- | --- |
+| A1 | 15.7 | 25.6 |
+| A2 | 11.7 | 23.1 |
+| A3 | 18.8 | 30.8 |
+| B1 | 14.8 | 29.1 |
+| B2 | 11.9 | 21.7 |
+| B3 | 19.2 | 32.7 |
+
+The row layout's figures are those of the committed layout of commit e0d2a82, summed the same way. Most of what is left on A1 and B1 lies in the devices' own strips and the met2 bars over the injectors and return legs, which stand on either side of stage 1. A3 and B3 also carry the buffer capacitors' bottom plates and their climb to the areas.
+
+The longest routed nets, and the ring nets, by `python3 doc/figures/routes.py build/wake-rx-400` (half the perimeter of each net's met2, met3 and met4):
+
+| Net | met2 (um) | met3 (um) | met4 (um) | Total (um) |
+| --- | --- | --- | --- | --- |
+| IBIAS | 61 | 136 | 105 | 302 |
+| VBN | 18 | 111 | 118 | 246 |
+| VR | 203 | 2 | 22 | 227 |
+| G2 | 16 | 130 | 73 | 220 |
+| G1 | 16 | 115 | 71 | 203 |
+| G0 | 26 | 105 | 69 | 201 |
+| VDDC | 116 | 5 | 62 | 183 |
+| INN | 0 | 86 | 82 | 169 |
+| VBP | 26 | 94 | 45 | 165 |
+| INP | 0 | 77 | 82 | 160 |
+| B3 | 15 | 44 | 29 | 88 |
+| A3 | 14 | 44 | 29 | 87 |
+| B2 | 15 | 32 | 0 | 46 |
+| A2 | 14 | 32 | 0 | 46 |
+| A1 | 26 | 16 | 0 | 43 |
+| B1 | 25 | 16 | 0 | 41 |
+
+The extracted netlist holds 4,477 resistors, 1,159 capacitors and 193 devices, against 7,058, 1,196 and 233 for the row layout of commit e0d2a82. The periphery's dummies are fewer and the DAC legs shorter.
+
+## Free-running frequency
+
+`python3 -m cedil free-running` runs the lock bench's transient with the injection off at tt, at each code, on the schematic netlist and on the extracted one.
+
+| Code | Schematic (MHz) | Extracted (MHz) | Ratio |
+| --- | --- | --- | --- |
+| 0 | 501.0 | 321.3 | 0.641 |
+| 1 | 584.3 | 375.4 | 0.642 |
+| 2 | 651.4 | 419.7 | 0.644 |
+| 3 | 707.1 | 456.1 | 0.645 |
+| 4 | 753.2 | 487.0 | 0.647 |
+| 5 | 790.8 | 512.7 | 0.648 |
+| 6 | 825.2 | 534.6 | 0.648 |
+| 7 | 855.0 | 553.4 | 0.647 |
+
+An extracted run took 38.9 CPU s and a schematic run 8.7 CPU s, the means of eight, with other jobs on the machine. In the same comparison on the row layout of commit e0d2a82 the ratio was 0.566 to 0.579.
+
+## Simulation time
+
+One lock run at tt, 100 mV and code 1, the length of the lock bench's final run, took 51.6 CPU s on the extracted netlist of commit e0d2a82 and 48.7 CPU s on that of the compact layout, run side by side on this machine with other jobs. ngspice spends most of a run on the devices' models, whose count fell by a sixth, and less on the wiring's resistors.
+
+## Misses
+
+- **Targets.** The free-running share, the wiring and the area miss their targets, as in the section Targets.
+- **Guard rings.** Each core n-well has its n+ strip along the outer edge only. A strip on the gap side would cross every column's gate slab, and the guard-ring check that would hold it is not built (pending row `cedil:guard-ring-check`).
+- **Narrow DAC legs.** A leg of fewer than four fingers has one piece a finger, so its centroid lies off the centre line. The larger sizes of `tests/test_layout.py` make a block of 10,093 um2, a listed miss there.
