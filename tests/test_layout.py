@@ -560,12 +560,9 @@ def test_return_leg_outside_a_ring_half_is_refused():
 
 # Magic
 
-def test_build_writes_the_top_cell_from_both_scripts(tmp_path):
-    (tmp_path / "devices.json").write_text(json.dumps(listing()))
-    gds = build(tmp_path)
-
-    assert gds == tmp_path / "doubler.gds"
-    assert (tmp_path / "layout.tcl").exists() and (tmp_path / "layout.py").exists()
+def assert_top_cell_from_both_scripts(folder, gds):
+    assert gds == folder / "doubler.gds"
+    assert (folder / "layout.tcl").exists() and (folder / "layout.py").exists()
     layout = db.Layout()
     layout.read(str(gds))
     [top] = layout.top_cells()
@@ -573,6 +570,11 @@ def test_build_writes_the_top_cell_from_both_scripts(tmp_path):
     labels = {shape.text.string for index in layout.layer_indexes()
               for shape in top.shapes(index).each(db.Shapes.STexts)}
     assert labels == set(circuit.PORTS)
+
+
+def test_build_writes_the_top_cell_from_both_scripts(tmp_path):
+    (tmp_path / "devices.json").write_text(json.dumps(listing()))
+    assert_top_cell_from_both_scripts(tmp_path, build(tmp_path))
 
 
 @pytest.fixture(scope="module")
@@ -583,16 +585,7 @@ def built_sized(tmp_path_factory):
 
 
 def test_sized_build_writes_the_top_cell_from_both_scripts(built_sized):
-    folder, gds = built_sized
-    assert gds == folder / "doubler.gds"
-    assert (folder / "layout.tcl").exists() and (folder / "layout.py").exists()
-    layout = db.Layout()
-    layout.read(str(gds))
-    [top] = layout.top_cells()
-    assert top.name == "doubler"
-    labels = {shape.text.string for index in layout.layer_indexes()
-              for shape in top.shapes(index).each(db.Shapes.STexts)}
-    assert labels == set(circuit.PORTS)
+    assert_top_cell_from_both_scripts(*built_sized)
 
 
 def test_magic_draws_m_gates_of_the_finger_width(built_sized):

@@ -7,7 +7,7 @@ import klayout.db as db
 from cedil.layout import cells, draw, magic, netlist, script
 from cedil.layout.netlist import LayoutError
 
-__all__ = ["LayoutError", "build"]
+__all__ = ["LayoutError", "assembled", "build"]
 
 
 def build(folder: pathlib.Path) -> pathlib.Path:
@@ -22,8 +22,7 @@ def build(folder: pathlib.Path) -> pathlib.Path:
     tcl.write_text(magic.script(kinds, devices_gds))
     magic.run(tcl, devices_gds)
 
-    geometry = cells.read(devices_gds, {name: model for name, (model, _) in kinds.items()})
-    drawing, _, _ = draw.assemble(parts, geometry, circuit.ports)
+    _, drawing, _ = assembled(folder)
 
     output = folder / f"{circuit.cell}.gds"
     program = folder / "layout.py"
@@ -31,6 +30,18 @@ def build(folder: pathlib.Path) -> pathlib.Path:
     script.run(program, output)
     check(output, circuit.cell)
     return output
+
+
+def assembled(folder: pathlib.Path) -> tuple:
+    """The circuit, drawing and placement of a folder that a build has left its device list
+    and device cells in."""
+    folder = pathlib.Path(folder)
+    circuit = netlist.load(folder / "devices.json")
+    parts = netlist.instances(circuit)
+    kinds = netlist.kinds(parts)
+    geometry = cells.read(folder / "layout_devices.gds", {name: model for name, (model, _) in kinds.items()})
+    drawing, block, _ = draw.assemble(parts, geometry, circuit.ports)
+    return circuit, drawing, block
 
 
 def check(path: pathlib.Path, top: str) -> None:

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from cedil.layout import route, rules
+from cedil.layout import draw, floorplan, route, rules
 from cedil.layout.netlist import GROUND, MIM, NFET, PFET, SUPPLY, Instance, LayoutError, dummy
 
 OUTPUT_SUPPLY = "VDDO"
@@ -373,7 +373,7 @@ class HalfDrawer(Pen):
     def draw(self) -> None:
         drawing, half = self.drawing, self.half
         for item in half.nfets + half.pfets + half.dac:
-            drawing.instances.append((item.cell.name, *trans_tuple(item)))
+            drawing.instances.append((item.cell.name, *draw.trans_tuple(item)))
         self.draw_rails()
         self.draw_drains()
         self.draw_gates()
@@ -524,7 +524,7 @@ class HalfDrawer(Pen):
         for column in self.columns:
             for item in (column.pfet, column.nfet):
                 if item is not None:
-                    join_contacts(self.drawing, item)
+                    draw.join_contacts(self.drawing, item)
             if column.pfet and column.nfet and column.pfet.instance.nets["gate"] == column.nfet.instance.nets["gate"]:
                 bars = [column.pfet.box(column.pfet.cell.gate), column.nfet.box(column.nfet.cell.gate)]
                 left, right = min(bar.left for bar in bars), max(bar.right for bar in bars)
@@ -556,7 +556,7 @@ class HalfDrawer(Pen):
         for item in half.dac:
             if item.instance.dummy:
                 continue
-            join_contacts(self.drawing, item)
+            draw.join_contacts(self.drawing, item)
             bar = item.box(item.cell.gate)
             net = item.instance.nets["gate"]
             y = half.dac_lanes[net]
@@ -601,19 +601,6 @@ class HalfDrawer(Pen):
             self.rise(start, self.half.lanes[net])
 
 
-def join_contacts(drawing, item: Item) -> None:
-    """Gate contacts of a multi-finger device joined in local interconnect and poly."""
-    contacts = [item.box(contact) for contact in item.cell.contacts]
-    if len(contacts) < 2:
-        return
-    left = min(contact.left for contact in contacts)
-    right = max(contact.right for contact in contacts)
-    bottom = min(contact.bottom for contact in contacts)
-    top = max(contact.top for contact in contacts)
-    drawing.box(rules.LI, left, bottom, right, top)
-    drawing.box(rules.POLY, left, bottom - rules.POLY_OVER_CONTACT, right, top + rules.POLY_OVER_CONTACT)
-
-
 def strip(drawing, box: tuple, implant: tuple, inset: int = 0) -> None:
     """A straight tap strip with contacts up to met1, none within inset of its ends."""
     left, bottom, right, top = box
@@ -626,11 +613,6 @@ def strip(drawing, box: tuple, implant: tuple, inset: int = 0) -> None:
                    rules.CONTACT_PITCH):
         drawing.centred(rules.LICON, x, y, rules.LICON_SIZE, rules.LICON_SIZE)
         drawing.centred(rules.MCON, x, y, rules.MCON_SIZE, rules.MCON_SIZE)
-
-
-def trans_tuple(item) -> tuple:
-    trans = item.trans()
-    return trans.angle, trans.is_mirror(), trans.disp.x, trans.disp.y
 
 
 class Side(HalfDrawer):
@@ -780,7 +762,7 @@ class Side(HalfDrawer):
         attach = [(net, x, True) for net, x, _ in self.up]
         ends = []
         for item, _ in self.resistors:
-            drawing.instances.append((item.cell.name, *trans_tuple(item)))
+            drawing.instances.append((item.cell.name, *draw.trans_tuple(item)))
             for net, point in zip((item.instance.nets["p"], item.instance.nets["m"]), resistor_ends(item)):
                 drawing.stack(point.x, point.y)
                 ends.append((net, point))
@@ -803,8 +785,8 @@ class Side(HalfDrawer):
         spans = {}
         for net, x, _ in attach:
             spans.setdefault(net, []).append(x)
-        spans = {net: route_span(xs) for net, xs in spans.items()}
-        levels = route_pack(spans)
+        spans = {net: route.span(xs) for net, xs in spans.items()}
+        levels = route.pack(spans)
         track = {net: channel_base + level * AREA_TRACK_PITCH for net, level in levels.items()}
         half.channel = track
         for net, (low, high) in spans.items():
@@ -825,7 +807,7 @@ class Side(HalfDrawer):
         for item in self.caps:
             item.y = 0
             item.y = channel_top - item.box(item.cell.bbox).bottom
-            drawing.instances.append((item.cell.name, *trans_tuple(item)))
+            drawing.instances.append((item.cell.name, *draw.trans_tuple(item)))
         for net, x, item, which in cap_points:
             shape = item.box(item.cell.top if which == "top" else item.cell.bottom)
             drawing.box(rules.MET4, x - width, track[net] - end, x + width, shape.bottom + rules.PLATE_INSET)
@@ -859,12 +841,6 @@ def free_x(low: int, high: int, taken: list) -> int:
     raise LayoutError(f"core: no free met4 column between {low / 1000} and {high / 1000} um")
 
 
-def route_span(xs: list) -> tuple:
-    return min(xs) - rules.TRACK_OVERHANG, max(xs) + rules.TRACK_OVERHANG
-
-
-def route_pack(spans: dict) -> dict:
-    return route.pack(spans)
 
 
 PERIPHERY_GROUPS = ("reference", "replica", "trim")
@@ -914,8 +890,6 @@ def split_periphery(parts: list, cells: dict) -> dict:
 
 
 def assemble(instances: list, cells: dict, ports: list):
-    from cedil.layout import draw, floorplan
-
     for part in instances:
         if part.group not in CORE_GROUPS + PERIPHERY_GROUPS:
             raise LayoutError(f"placement: {part.device} is in group {part.group!r}, which has no place")

@@ -183,16 +183,7 @@ def draw_buses(drawing: Drawing, item, strips: list, upward: bool) -> None:
 
 def draw_gate(drawing: Drawing, item, upward: bool, channel: str) -> Pin:
     """Jog from the gate contacts to the gate column, and via1 up to met2."""
-    # A 0.15 um nfet's gate contacts stand closer than the poly and local interconnect spacing,
-    # so the fingers' contacts are joined in both layers as well as in met1.
-    contacts = [item.box(contact) for contact in item.cell.contacts]
-    if len(contacts) > 1:
-        left = min(contact.left for contact in contacts)
-        right = max(contact.right for contact in contacts)
-        bottom = min(contact.bottom for contact in contacts)
-        top = max(contact.top for contact in contacts)
-        drawing.box(rules.LI, left, bottom, right, top)
-        drawing.box(rules.POLY, left, bottom - rules.POLY_OVER_CONTACT, right, top + rules.POLY_OVER_CONTACT)
+    join_contacts(drawing, item)
 
     gate = item.box(item.cell.gate)
     x = item.gate_column()
@@ -204,6 +195,22 @@ def draw_gate(drawing: Drawing, item, upward: bool, channel: str) -> Pin:
     drawing.box(rules.MET1, min(x - half, gate.left), bottom, max(x + half, gate.right), top)
     drawing.via1(x, (bottom + top) // 2)
     return Pin(item.instance.nets["gate"], x, (bottom + top) // 2, channel)
+
+
+def join_contacts(drawing: Drawing, item) -> None:
+    """A multi-finger device's gate contacts joined in local interconnect and poly.
+
+    A 0.15 um nfet's gate contacts stand closer than the poly and local interconnect spacing,
+    so the fingers' contacts are joined in both layers as well as in met1."""
+    contacts = [item.box(contact) for contact in item.cell.contacts]
+    if len(contacts) < 2:
+        return
+    left = min(contact.left for contact in contacts)
+    right = max(contact.right for contact in contacts)
+    bottom = min(contact.bottom for contact in contacts)
+    top = max(contact.top for contact in contacts)
+    drawing.box(rules.LI, left, bottom, right, top)
+    drawing.box(rules.POLY, left, bottom - rules.POLY_OVER_CONTACT, right, top + rules.POLY_OVER_CONTACT)
 
 
 def trans_tuple(item) -> tuple:

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.patches as patches  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
-from cedil.layout import cells, draw, netlist  # noqa: E402
+from cedil.layout import assembled, netlist  # noqa: E402
 
 COLOURS = {
     "ring A": "#d62728", "ring B": "#1f77b4", "latch": "#9467bd", "injector": "#2ca02c", "return": "#8c564b",
@@ -38,11 +38,7 @@ def part(instance) -> str:
 
 
 def main(folder: Path, output: Path) -> None:
-    circuit = netlist.load(folder / "devices.json")
-    parts = netlist.instances(circuit)
-    kinds = netlist.kinds(parts)
-    geometry = cells.read(folder / "layout_devices.gds", {name: model for name, (model, _) in kinds.items()})
-    _, block, _ = draw.assemble(parts, geometry, circuit.ports)
+    circuit, _, block = assembled(folder)
 
     figure, axes = plt.subplots(figsize=(4.2, 5.6), dpi=110)
     left, bottom, right, top = (value / 1000 for value in block.outline)

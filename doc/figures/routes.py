@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cedil.layout import cells, draw, netlist, rules
+from cedil.layout import assembled, rules
 
 LAYERS = {"met1": rules.MET1, "via1": rules.VIA1, "met2": rules.MET2, "via2": rules.VIA2,
           "met3": rules.MET3, "via3": rules.VIA3, "met4": rules.MET4}
@@ -43,11 +43,7 @@ def probes(block) -> dict:
 
 
 def main(folder: Path, count: int) -> None:
-    circuit = netlist.load(folder / "devices.json")
-    parts = netlist.instances(circuit)
-    kinds = netlist.kinds(parts)
-    geometry = cells.read(folder / "layout_devices.gds", {name: model for name, (model, _) in kinds.items()})
-    _, block, _ = draw.assemble(parts, geometry, circuit.ports)
+    circuit, _, block = assembled(folder)
 
     layout = db.Layout()
     layout.read(str(folder / f"{circuit.cell}.gds"))

@@ -1,4 +1,4 @@
-* a netlist whose ring nets are summed by hand in the extraction tests
+* a netlist whose ring nets' sums are written out term by term in the extraction tests
 .subckt doubler VDDC VSS A1 B1
 X0 a1__a_10_20t1 b3 VSS__label1xt0 VSS__label1xt1 sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.33
 + as=0.33 ps=2.33 w=2 l=0.15
