@@ -357,8 +357,9 @@ Figures are those of Layout of wake-rx-400 unless a run is named.
        raise the ring current and narrow the range.
      - Open. After the sizer was re-derived the wiring is 11.7 to 19.1 fF and the
        extracted block free-runs at 64% of the schematic at every code. The range
-       at tt and 100 mV is above the specification's 15%. Held by ``python3 -m cedil
-       wiring``, ``python3 -m cedil free-running`` and the range bench.
+       at tt and 100 mV is 16.49%, above the specification's 15%. Held by
+       ``python3 -m cedil wiring``, ``python3 -m cedil free-running`` and the
+       range bench.
    * - 2
      - The DAC's steps exceed 60% of the smallest locking range, so 400 MHz can fall
        between two codes at a corner.

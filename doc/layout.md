@@ -54,7 +54,7 @@ The figures below are of the build of the tree of this report, whose sizes the s
 | wiring on each of A1, A2, A3, B1, B2 and B3, at most 10 fF | 11.7 to 19.2 fF, missed |
 | core area, at most 5,000 um2 | 7,328 um2, missed (the specification's limit is 10,000 um2) |
 
-The three targets are missed, and the block still meets the specification's locking range (Sizer of wake-rx-400, Targets). The compact layout took the wiring of every ring net to between a half and three fifths of the row layout's, but the sizer's rings shrink with their wiring (`RING_SHARE`), so the laid-out share of the frequency rose only from 57% to 64%. The area is set by the DAC rows, 48 um wide, and the resistors of 24.5 um in the areas.
+The three targets are missed, and the block still meets the specification's locking range (Sizer of wake-rx-400, Targets). The compact layout took the wiring of every ring net to between a half and three fifths of the row layout's, but the laid-out share of the frequency rose only from 57% to 64%, since the rings are the same devices and each ring node still carries wiring of the order of its devices' own capacitance. The block is 69.8 um wide and 104.3 um tall. Its width is set by the poly resistors of the areas, 50.6 um from end to end of each row, and the spines beside them, and its height by the two areas, the core and the periphery stacked.
 
 ## Wiring
 

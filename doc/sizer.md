@@ -246,11 +246,13 @@ The figures on the extracted block are those of the lock and range benches in `p
 
 | Target | Reached |
 | --- | --- |
-| locking range on the extracted netlist at tt and 100 mV, at least 15% | 18.34% at code 2 (338.9 to 407.3 MHz at the output), predicted 23.29% |
-| core current at the locking code at tt, at most 250 uA | 156.6 uA at 100 mV (code 2) and 177.1 uA at 200 mV (code 3) |
-| spur at tt | -51.5 dBc at 100 mV and -39.8 dBc at 200 mV |
+| locking range on the extracted netlist at tt and 100 mV, at least 15% | 16.49% at code 2 (359.1 to 423.6 MHz at the output), predicted 25.18% |
+| core current at the locking code at tt, at most 250 uA | 163.8 uA at 100 mV and 172.2 uA at 200 mV, both at code 2 |
+| spur at tt | -48.1 dBc at 100 mV and -39.5 dBc at 200 mV |
 | lock time at tt | 70 ns at 100 mV and 60 ns at 200 mV |
-| core area within 10,000 um2 | 7,318 um2 |
+| core area within 10,000 um2 | 7,328 um2 |
+
+The range meets the specification but falls short of the 18% that the compact layout aimed at. An earlier form of the layout, with the buffer capacitors' top plates on A3 and B3 and a DAC of 18 and 5 units, reached 18.34% at tt in the same bench, and LOP stopped switching at sf, -20 C and 200 mV (Design review findings, Review of the compact floorplan, finding 11). The model predicts 25.18%, half as much again as the bench.
 
 The earlier row layout reached 13.6% at 100 mV on the extracted netlist with an earlier sizing, and 13.05% in the CI run of 602855f. The compact layout roughly halved the wiring on each ring net, and the injection ratio and the range rose with it.
 
