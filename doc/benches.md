@@ -129,50 +129,53 @@ found code, so it adds no simulation run.
 ## Figures
 
 The tables below are the output of `python3 doc/figures/bench_table.py
-build/signoff/wake-rx-400/spec` after the CI run of commit 602855f on a clean clone,
-pinned to four cores of this machine (`taskset -c 4-7`). The first table is the lock bench
-at the corners, the second its 40 mismatch samples at tt and 0.2 V, and the third the range
-bench. Lock time and current are limits at tt only, and the other corners are shown for
-the record.
+build/signoff/wake-rx-400/spec` after the CI run of commit 4232787 on a clean clone, the
+compact layout of Layout of wake-rx-400, pinned to two cores of this machine
+(`taskset -c 0,1`). The first table is the lock bench at the corners, the second its 40
+mismatch samples at tt and 0.2 V, and the third the range bench. Lock time and current are
+limits at tt only, and the other corners are shown for the record.
 
 | Corner | vinj (V) | locked | code | core (uA) | spur (dBc) | lock time (ns) | duty LOP, LON (%) | runs | CPU s |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.1 | 1 | 1 | 190.9 | -49.3 | 70 | 48.5, 48.4 | 2 | 79 |
-| tt | 0.2 | 1 | 2 | 223.1 | -46.4 | 60 | 48.8, 48.5 | 1 | 42 |
-| ss_cold | 0.1 | 1 | 6 | 189.6 | -44.9 | 80 | 52.3, 50.0 | 1 | 41 |
-| ss_cold | 0.2 | 1 | 7 | 207.4 | -40.6 | 65 | 57.5, 47.8 | 1 | 46 |
-| ss_hot | 0.1 | 1 | 3 | 202.9 | -49.8 | 110 | 49.8, 49.4 | 2 | 84 |
-| ss_hot | 0.2 | 1 | 4 | 220.7 | -45.6 | 70 | 50.4, 49.1 | 1 | 45 |
-| ff_cold | 0.1 | 1 | 0 | 176.7 | -49.8 | 65 | 47.6, 48.5 | 2 | 94 |
-| ff_cold | 0.2 | 1 | 1 | 222.4 | -49.3 | 55 | 46.9, 49.0 | 1 | 49 |
-| ff_hot | 0.1 | 1 | 0 | 188.2 | -50.6 | 65 | 47.7, 49.8 | 1 | 43 |
-| ff_hot | 0.2 | 1 | 1 | 234.7 | -45.0 | 55 | 45.1, 50.4 | 1 | 35 |
-| sf_cold | 0.1 | 1 | 3 | 183.4 | -46.3 | 65 | 51.1, 49.1 | 2 | 99 |
-| sf_cold | 0.2 | 1 | 2 | 183.6 | -36.0 | 60 | 55.1, 47.3 | 1 | 44 |
-| sf_hot | 0.1 | 1 | 1 | 190.4 | -51.9 | 90 | 48.3, 48.3 | 1 | 38 |
-| sf_hot | 0.2 | 1 | 1 | 197.8 | -44.5 | 55 | 48.7, 48.3 | 1 | 39 |
-| fs_cold | 0.1 | 1 | 2 | 205.2 | -47.8 | 65 | 49.2, 50.0 | 2 | 78 |
-| fs_cold | 0.2 | 1 | 4 | 252.7 | -43.2 | 70 | 49.1, 50.4 | 1 | 40 |
-| fs_hot | 0.1 | 1 | 2 | 210.3 | -50.7 | 105 | 49.6, 51.5 | 1 | 36 |
-| fs_hot | 0.2 | 1 | 3 | 242.0 | -46.1 | 75 | 48.3, 52.0 | 1 | 32 |
+| tt | 0.1 | 1 | 2 | 163.8 | -48.1 | 70 | 47.9, 48.2 | 1 | 31 |
+| tt | 0.2 | 1 | 2 | 172.2 | -39.5 | 60 | 47.8, 48.5 | 1 | 30 |
+| ss_cold | 0.1 | 1 | 5 | 153.9 | -45.4 | 115 | 50.1, 49.0 | 2 | 62 |
+| ss_cold | 0.2 | 1 | 6 | 171.0 | -36.1 | 70 | 55.7, 47.5 | 1 | 32 |
+| ss_hot | 0.1 | 1 | 4 | 172.7 | -48.6 | 85 | 48.8, 48.9 | 2 | 50 |
+| ss_hot | 0.2 | 1 | 4 | 180.5 | -40.0 | 65 | 49.1, 48.9 | 1 | 25 |
+| ff_cold | 0.1 | 1 | 1 | 158.8 | -49.5 | 60 | 47.4, 48.2 | 1 | 28 |
+| ff_cold | 0.2 | 1 | 2 | 186.4 | -40.7 | 55 | 45.8, 49.5 | 1 | 28 |
+| ff_hot | 0.1 | 1 | 1 | 171.9 | -47.1 | 50 | 47.3, 49.2 | 2 | 56 |
+| ff_hot | 0.2 | 1 | 1 | 177.8 | -39.2 | 50 | 45.5, 50.8 | 1 | 24 |
+| sf_cold | 0.1 | 1 | 5 | 162.3 | -42.4 | 80 | 50.1, 48.2 | 2 | 58 |
+| sf_cold | 0.2 | 1 | 3 | 156.4 | -29.4 | 65 | 55.3, 46.9 | 1 | 30 |
+| sf_hot | 0.1 | 1 | 2 | 164.7 | -47.9 | 80 | 47.4, 47.8 | 2 | 66 |
+| sf_hot | 0.2 | 1 | 1 | 157.6 | -35.5 | 55 | 48.0, 48.2 | 1 | 36 |
+| fs_cold | 0.1 | 1 | 3 | 169.6 | -45.9 | 80 | 49.2, 50.0 | 1 | 33 |
+| fs_cold | 0.2 | 1 | 4 | 191.7 | -38.4 | 65 | 48.8, 50.2 | 1 | 29 |
+| fs_hot | 0.1 | 1 | 3 | 176.6 | -47.0 | 100 | 49.8, 51.3 | 2 | 55 |
+| fs_hot | 0.2 | 1 | 3 | 183.5 | -38.4 | 65 | 48.5, 51.7 | 1 | 25 |
 
 | samples | locked | worst spur (dBc) | median spur (dBc) | runs | CPU s |
 | --- | --- | --- | --- | --- | --- |
-| 40 | 40 | -22.7 | -29.9 | 40 | 1544 |
+| 40 | 40 | -25.3 | -33.1 | 42 | 1098 |
 
 | vinj (V) | code | range (%) | low edge (MHz) | high edge (MHz) | predicted (%) | runs | CPU s |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.1 | 1 | 13.05 | 374.8 | 427.1 | 18.1 | 18 | 704 |
-| 0.2 | 2 | 33.90 | 343.2 | 483.3 | 66.7 | 20 | 754 |
+| 0.1 | 2 | 16.49 | 359.1 | 423.6 | 25.2 | 14 | 415 |
+| 0.2 | 2 | 34.84 | 309.9 | 440.6 | 66.7 | 18 | 526 |
 
 Every corner locks at both amplitudes, and at tt the core current, the spur and the lock
 time meet their rows. Both lines switch at every corner. Their duty lies within 45 to 55%
-at 16 of the 18 points, and LOP misses at ss_cold and sf_cold with 0.2 V (57.5% and
-55.05%). Over the 40 mismatch samples LOP lies between 47.8% and 49.8% and LON between
-47.2% and 49.4%. The locking range at 0.1 V is 13.05% against the 15% of the
-specification. At 0.1 V code 1 locks from 374.8 to 427.1 MHz, and at 0.2 V the range is
-33.9%. lo_duty and lock_range stay open in `signoff/pending`. That run bisected the range's
-edges to 0.25 MHz at the input, the resolution before the cuts under CPU budget.
+at 16 of the 18 points, and LOP misses at ss_cold and sf_cold with 0.2 V (55.7% and
+55.3%), so lo_duty stays open in `signoff/pending`. The locking range at 0.1 V is 16.49%,
+from 359.1 to 423.6 MHz at code 2, against the 15% of the specification, and 34.84% at
+0.2 V. The worst spur is -29.4 dBc at sf_cold and 0.2 V, and the worst of the mismatch
+samples -25.3 dBc.
+
+The CI run of commit 602855f, on the row layout, gave 13.05% and 33.90% for the range, 190.9
+and 223.1 uA at tt, and a worst spur of -36.0 dBc at sf_cold and 0.2 V. Its LOP duty was
+57.5% at ss_cold and 55.05% at sf_cold with 0.2 V.
 
 The CI run of commit aba58b7, before the buffer's bias resistor changed, gave 14.71% and
 37.21% for the range, and LOP stayed above half the supply for the whole window at ss_cold
@@ -181,7 +184,7 @@ and sf_cold with 0.2 V. Sizer of wake-rx-400, section Output buffer, explains bo
 ![A locked run at tt, 0.1 V](figures/lock_tt_100mv.png)
 
 The plot is drawn by `python3 doc/figures/plot_lock.py` from the run at tt, 0.1 V, code 1
-of the same CI run. The lower panel shows the phase of each rising crossing of LOP - LON
+of the CI run of commit 602855f, on the row layout. The lower panel shows the phase of each rising crossing of LOP - LON
 against the input's grid. The rings run free until the enable at 20 ns, slip against the
 input, and settle from about 60 ns. The lock instant, 90 ns or 70 ns after the enable,
 is where 16 input periods in a row first meet the lock test.
@@ -210,7 +213,7 @@ on the extracted block in scratch runs that are not committed, at tt, 0.1 V.
   with 0.2 V, and lo_duty stays in `signoff/pending`.
 - A line that switches between 0.45 and 0.55 V passes the per-line count of crossings.
   This is a listed miss in `tests/test_lock.py`.
-- The lock time reaches 110 ns at ss_hot, 0.1 V and 105 ns at fs_hot, 0.1 V. The row is held at tt only.
+- The lock time reaches 115 ns at ss_cold, 0.1 V and 100 ns at fs_hot, 0.1 V in the CI run of 4232787. The row is held at tt only.
 - The sizer's model puts VR 75 to 115 mV low at the sf corners, so its first codes there
   are one or two codes off and the search takes a second run.
 
@@ -218,11 +221,11 @@ on the extracted block in scratch runs that are not committed, at tt, 0.1 V.
 
 The patch `tests/faults/pmos-injector-quarter.patch` draws MIP8 at a quarter of MIP7's
 width. signoff remakes the netlist and layout in a copy and runs spur_fund alone. In the
-same CI run, the patched block failed the row at sf_cold, 0.2 V
-(+2.7 dBc) and at ss_cold, 0.2 V (-17.8 dBc), and no code locked at ff_cold, 0.1 V. Its
-other corners read -22.4 to -33.6 dBc. On the first sizing, before the rules of Sizer of
-wake-rx-400, section Rules set by the lock bench, scratch runs of the same patch stayed under
-the limit wherever the block locked (worst -24.2 dBc at ff_hot, 0.2 V).
+CI run of commit 4232787 the patched block locked at every corner and failed the row at
+five points, the worst -5.4 dBc at sf_hot, 0.2 V. Its other points read -17.97 to -31.7 dBc.
+On the first sizing, before the rules of Sizer of wake-rx-400, section Rules set by the lock
+bench, scratch runs of the same patch stayed under the limit wherever the block locked
+(worst -24.2 dBc at ff_hot, 0.2 V).
 
 ## Solver and time step
 
@@ -268,15 +271,19 @@ measurement is held by tests against a value known beforehand.
 
 CI must end within an hour on two cores. Every bench run prints its runs and their CPU
 seconds (`runs`, `cpu_s`), and the table below sums them over the CI run of commit
-602855f, pinned to two cores (`taskset -c 0,1`).
+4232787, the compact layout, pinned to two cores (`taskset -c 0,1`).
 
 | Stage | Invocations | Runs | CPU s | CPU s a run |
 | --- | --- | --- | --- | --- |
-| lock bench, nine corners at two amplitudes | 18 | 23 | 802 | 34.9 |
-| lock bench, 40 mismatch samples | 40 | 40 | 1602 | 40.1 |
-| range bench, tt at two amplitudes | 2 | 38 | 1452 | 38.2 |
+| lock bench, nine corners at two amplitudes | 18 | 24 | 698 | 29.1 |
+| lock bench, 40 mismatch samples | 40 | 42 | 1098 | 26.1 |
+| range bench, tt at two amplitudes | 2 | 32 | 941 | 29.4 |
 
-That run took 61 min 3 s, with the spec check at 2687 s, the faults check at 878 s and
+That run took 47 min 3 s, with the spec check at 1986 s, the faults check at 723 s and
+`make test` at 1121 s beside them. The CI run of commit 602855f, on the row layout, summed
+34.9, 40.1 and 38.2 CPU s a run for the same stages.
+
+The run of 602855f took 61 min 3 s, with the spec check at 2687 s, the faults check at 878 s and
 `make test` at 1464 s beside them. It shared the machine with the four-core run named
 under Figures for its first 40 minutes, and the mismatch samples cost 40.1 CPU s a run
 against 33.9 s in the run of aba58b7. The run of aba58b7 took 63 min 40 s, after which
@@ -297,10 +304,12 @@ instead of eight. Their band search now starts 30% either side of the free-runni
 frequency instead of 40% and stops at 2% of it instead of 1%, one run fewer an edge. Their
 tolerance on the range stays at 40%.
 
-A run of the extracted block costs about 35 CPU s. About 9 s of it is ngspice reading the
-models and the netlist, which every run repeats. The extracted netlist holds 221
-transistors, each finger one, and 7058 resistors. The DAC's 113 fingers of 2 um are about
-half the transistors. In scratch runs, wider DAC fingers cut a run by about a fifth, but a
+A run of the extracted block of the row layout cost about 35 CPU s, and one of the compact
+layout costs about 28 CPU s. About 9 s of it is ngspice reading the models and the netlist,
+which every run repeats. The row layout's extracted netlist held 221 transistors, each
+finger one, and 7058 resistors, and the DAC's 113 fingers of 2 um were about half the
+transistors. The compact layout's holds 193 devices and 4,477 resistors, with a DAC of 61
+fingers. In scratch runs, wider DAC fingers cut a run by about a fifth, but a
 pfet finger at L = 0.5 um carried 16 to 20% less current per um at 6 um than at the gm/ID
 tables' 2 um, so the sizer would first have to model them. Drawing the local interconnect
 of the tap rings as pads under their contacts took the resistors of the first sizing from

@@ -111,7 +111,7 @@ An extracted run took 38.9 CPU s and a schematic run 8.7 CPU s, the means of eig
 
 ## Simulation time
 
-One lock run at tt, 100 mV and code 1, the length of the lock bench's final run, took 51.6 CPU s on the extracted netlist of commit e0d2a82 and 48.7 CPU s on that of the compact layout, run side by side on this machine with other jobs. ngspice spends most of a run on the devices' models, whose count fell by a sixth, and less on the wiring's resistors.
+One lock run at tt, 100 mV and code 1, the length of the lock bench's final run, took 51.6 CPU s on the extracted netlist of commit e0d2a82 and 48.7 CPU s on that of the compact layout, run side by side on this machine with other jobs. ngspice spends most of a run on the devices' models, whose count fell by a sixth, and less on the wiring's resistors. Over the CI runs, the lock bench's runs at the corners cost 29.1 CPU s each on the compact layout (commit 4232787) against 34.9 on the row layout (commit 602855f), both pinned to two cores, and the whole of `.ci/run` took 47 min 3 s against 61 min 3 s (Lock and range benches of wake-rx-400, CPU budget).
 
 ## Misses
 

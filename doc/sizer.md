@@ -242,7 +242,7 @@ With the wiring in place the model's frequencies fall within 7%, since its const
 
 ## Targets
 
-The figures on the extracted block are those of the lock and range benches in `python3 -m cedil bench`, run at tt on the netlist that `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` leaves for the tree of this report, before CI (Layout of wake-rx-400, Targets, gives the layout's own).
+The figures on the extracted block are those of the lock and range benches in the CI run of commit 4232787 (Lock and range benches of wake-rx-400, Figures). Layout of wake-rx-400, Targets, gives the layout's own.
 
 | Target | Reached |
 | --- | --- |
