@@ -399,8 +399,8 @@ Figures are those of Layout of wake-rx-400 unless a run is named.
      - The injector pairs are mirrored rather than interleaved, so a gradient in x is
        not cancelled.
      - Open. The worst spur of the 40 mismatch samples at tt and 200 mV was
-       -22.9 dBc against the -15 dBc stretch row, in a signoff run of this tree
-       before CI.
+       -25.3 dBc against the -15 dBc stretch row, in the two-core CI run of commit
+       4232787.
    * - 10
      - INP and INN run beside bias nets and couple 200 MHz into them.
      - Partly handled. With INP beside VBN and INN beside IBIAS the extraction gave
