@@ -103,7 +103,7 @@ def bench(arguments: argparse.Namespace) -> int:
         print(f"bench {arguments.bench}: {error}", file=sys.stderr)
         return 2
     predicted = Path(arguments.build or f"build/{spec.block}") / "predicted.json"
-    measure = command.lock_bench if arguments.bench == "lock" else command.range_bench
+    measure = {"lock": command.lock_bench, "range": command.range_bench, "pnoise": command.pnoise_bench}[arguments.bench]
     command.print_figures(measure(setting, spec, predicted))
     return 0
 
@@ -246,7 +246,7 @@ def main(argv: list[str] | None = None) -> int:
     compare_parser.set_defaults(run=compare)
 
     bench_parser = commands.add_parser("bench", help="a signoff bench on the cell that signoff hands over")
-    bench_parser.add_argument("bench", choices=("lock", "range"))
+    bench_parser.add_argument("bench", choices=("lock", "range", "pnoise"))
     bench_parser.add_argument("--spec", default="specs/wake-rx-400.yaml")
     bench_parser.add_argument("--build", help="folder of predicted.json, build/BLOCK by default")
     bench_parser.set_defaults(run=bench)

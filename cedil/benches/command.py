@@ -1,4 +1,4 @@
-"""The lock and range benches as signoff runs them, once for each corner, amplitude and sample.
+"""The lock, range and phase-noise benches as signoff runs them, once for each corner, amplitude and sample.
 
 signoff sets the corner, the amplitude and the seed in the environment and writes the
 models and the extracted cell to files that every deck includes. Each bench prints its
@@ -10,7 +10,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from cedil.benches import lock, range as lockrange, search
+from cedil.benches import lock, phase, pnoise, range as lockrange, search
 from cedil.spec import Spec
 
 RANGE_JOBS = 2
@@ -161,6 +161,25 @@ def range_bench(setting: Setting, spec: Spec, predicted: Path) -> list[tuple[str
         ("runs", len(found.tried) + band.runs),
         ("cpu_s", _cpu(found.tried.values()) + _cpu(results)),
     ]
+
+
+def pnoise_bench(setting: Setting, spec: Spec, predicted: Path) -> list[tuple[str, float]]:
+    """Phase noise at the code that the trim search finds, with and without the input's noise."""
+    found = trim_search(setting, spec, predicted)
+    print(f"trim search at {setting.corner}, {setting.vinj:g} V: {describe(found)}")
+    search_figures = [("runs", len(found.tried)), ("search_cpu_s", _cpu(found.tried.values()))]
+    if not found.locked:
+        return search_figures + [("locked", 0)]
+
+    result = pnoise.run(setting.netlist, setting.folder / "pnoise", found.code, setting.vinj,
+                        spec.injection_frequency, setting.header, setting.supply)
+    for name, case in (("tracking", result.tracking), ("device", result.device)):
+        print(f"{name} run: {case.reason}, {case.cpu_seconds:.0f} CPU s")
+    if result.locked:
+        averages = result.tracking.output.averages
+        print(f"offset band {phase.BAND[0] / 1e6:g} to {phase.BAND[1] / 1e6:g} MHz, {averages} Welch averages "
+              f"of {phase.SEGMENT * 1e6:g} us segments")
+    return search_figures + [("code", found.code)] + result.figures()
 
 
 def print_figures(figures: list[tuple[str, float]]) -> None:

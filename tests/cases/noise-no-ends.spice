@@ -1,0 +1,3 @@
+* the subcircuit is never closed
+.subckt doubler VDDC VSS IN OUT
+XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.0 nf=1
