@@ -138,12 +138,14 @@ Cases of the second reading
      - Transient analysis adds no device noise, so a phase-noise bench with
        noise only on the injection reads close to 0 dB excess whatever the
        ring adds.
-     - not built yet
-     - The pnoise bench must add noise sources for the ring, latch, DAC,
-       injector and bias devices, with levels from an ngspice ``.noise`` run,
-       and must state the input noise level and the offset band of
-       ``excess_db``. That rule stands in the pending row of
-       ``phase_noise_tracking``.
+     - handled
+     - The pnoise bench puts a noise source across every MOSFET and poly
+       resistor of the extracted block, with levels from ``.noise`` of a
+       replica of each device at its operating point in the locked cycle, and
+       a second run with a clean input shows the block's own noise. The input
+       level, -120 dBc/Hz, and the offset band, 1 to 10 MHz, are stated in
+       the bench report (Lock, range and phase-noise benches of wake-rx-400,
+       Phase-noise bench).
 
 Review of the sizer's changes to the plan
 -----------------------------------------

@@ -272,17 +272,17 @@ def contributions(vectors: dict, index: int) -> tuple[np.ndarray, np.ndarray]:
     return np.asarray(total, dtype=float), np.asarray(flicker, dtype=float)
 
 
-def size(biases: list[Bias], models: str, folder: Path) -> list[Source]:
-    """One source for each device, from .noise of its replica."""
+def size(biases: list[Bias], models: str, folder: Path) -> tuple[list[Source], float]:
+    """One source for each device, from .noise of its replica, and the run's CPU seconds."""
     if not biases:
         raise NoiseError("no device to size")
-    ngspice.run(replica_deck(biases, models), folder, expect=("finished",))
+    run = ngspice.run(replica_deck(biases, models), folder, expect=("finished",))
     vectors = read_raw(folder / "contributions.raw")
     frequency = vectors.get("frequency")
     if frequency is None or not np.allclose(frequency, FLICKER_AT):
         raise NoiseError(f"{folder}: noise frequencies {frequency} are not {FLICKER_AT}")
 
-    return [source(bias, *contributions(vectors, index)) for index, bias in enumerate(biases)]
+    return [source(bias, *contributions(vectors, index)) for index, bias in enumerate(biases)], run.cpu_seconds
 
 
 def source(bias: Bias, total, flicker) -> Source:
@@ -411,7 +411,7 @@ def static_check(case: StaticCase, models: str, folder: Path, length: float = ST
                  seed: int = SEED) -> StaticCheck:
     """The case's output noise from its sources in a transient against .noise, over the bands."""
     biases = static_biases(case, models, folder / "op")
-    sources = size(biases, models, folder / "replicas")
+    sources, _ = size(biases, models, folder / "replicas")
     nets = {device.name: dict(zip(device.nodes, case_nets)) for _, device, case_nets in case.devices}
     pairs = [tuple(nets[source.device.name][node] for node in source.device.ends) for source in sources]
     length = float(f"{length:.8e}")

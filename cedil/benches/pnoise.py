@@ -256,7 +256,7 @@ def run(netlist: Path, folder: Path, code: int, vinj: float, fin: float, header:
     models = f".include {Path(header).resolve()}\n"
     cell = noise.read_cell(netlist)
     biases, points_cpu = operating_points(netlist, models, cell, code, vinj, fin, folder / "points", supply)
-    sources = noise.size(biases, models, folder / "replicas")
+    sources, replicas_cpu = noise.size(biases, models, folder / "replicas")
     pairs = noise.cell_pairs(cell, sources, TOP)
 
     # Both runs draw the same device noise, so the second differs from the first only in its input.
@@ -264,4 +264,5 @@ def run(netlist: Path, folder: Path, code: int, vinj: float, fin: float, header:
         futures = [pool.submit(simulate, netlist, folder / name, models, code, vinj, fin, pairs, sources, noisy,
                                supply) for name, noisy in (("tracking", True), ("device", False))]
         tracking, device = (future.result() for future in futures)
-    return Result(tracking, device, tuple(sources), points_cpu + tracking.cpu_seconds + device.cpu_seconds)
+    cpu = points_cpu + replicas_cpu + tracking.cpu_seconds + device.cpu_seconds
+    return Result(tracking, device, tuple(sources), cpu)

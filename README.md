@@ -50,11 +50,12 @@ target beside its predicted figure, names every miss with both figures and exits
 status 2. It keeps `sizes.json` and `predicted.json` for inspection and leaves no
 device list, schematic, netlist or layout, so `make` stops there.
 
-`make signoff` runs the full sign-off of wake-rx-400. Its lock and range
-benches are Cedil's own, run by signoff on the extracted netlist as
-`python3 -m cedil bench lock` and `python3 -m cedil bench range`, once for
-each corner, amplitude and mismatch sample; `doc/benches.md` describes them
-and gives their figures. `make smoke` asks signoff for the extracted netlist
+`make signoff` runs the full sign-off of wake-rx-400. Its lock, range and
+phase-noise benches are Cedil's own, run by signoff on the extracted netlist as
+`python3 -m cedil bench lock`, `python3 -m cedil bench range` and
+`python3 -m cedil bench pnoise`, once for each corner, amplitude and mismatch
+sample that a row asks for. `doc/benches.md` describes them and gives their
+figures. `make smoke` asks signoff for the extracted netlist
 of the built block and runs one 200 ns power-up transient of it at tt, at the
 trim code that the sizer predicts for the laid-out block. The injector margins and the power-up of the rings at
 all nine corners are printed by
@@ -119,4 +120,4 @@ describes.
 | `specs/` | block specifications in YAML |
 | `signoff/` | sign-off configuration, limits and the list of pending items |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/`, copies of the paper's tables in `tests/fixtures/` and planted faults in `tests/faults/` |
-| `doc/` | the first-cut report, the sizer report, the bench report, the equations, the gm/ID tables and the review table; `doc/figures/` holds the plot of a locked run with the script that draws it (`pip install '.[plot]'`), and the script that tabulates a signoff run's bench figures |
+| `doc/` | the first-cut report, the sizer report, the bench report, the equations, the gm/ID tables and the review table; `doc/figures/` holds the plots of a locked run and of the phase-noise spectra with the scripts that draw them (`pip install '.[plot]'`), and the script that tabulates a signoff run's bench figures |

@@ -1,6 +1,6 @@
-# Lock and range benches of wake-rx-400
+# Lock, range and phase-noise benches of wake-rx-400
 
-The specification's binding rows that need a simulation are measured by two benches of
+The specification's rows that need a simulation are measured by three benches of
 Cedil's own, which signoff runs on the extracted ("rc") netlist of the laid-out block.
 signoff calls each bench once for every corner, injection amplitude and mismatch sample,
 with the models and the extracted cell in two files that every deck includes.
@@ -9,10 +9,11 @@ with the models and the extracted cell in two files that every deck includes.
 | --- | --- | --- | --- |
 | `lock` | `python3 -m cedil bench lock` | nine corners at 0.1 and 0.2 V, and 40 mismatch samples at tt, 0.2 V | `locked`, `code`, `core_ua`, `spur_dbc`, `tlock_ns`, `duty_pct` (LOP, then LON), `runs`, `cpu_s` |
 | `range` | `python3 -m cedil bench range` | tt at 0.1 and 0.2 V | `locked`, `code`, `lock_pct`, `f_low_mhz`, `f_high_mhz`, `predicted_pct`, `runs`, `cpu_s` |
+| `pnoise` | `python3 -m cedil bench pnoise` | tt at 0.1 V | `locked`, `code`, `pn_in_dbc`, `pn_out_dbc`, `excess_db`, `pn_device_dbc`, `pn_floor_dbc`, `band_low_mhz`, `band_high_mhz`, `averages`, `sources`, `runs`, `search_cpu_s`, `cpu_s` |
 
 The rows that read these figures are lock_range, lock_400, core_current, spur_fund,
-lock_time and the stretch row spur_fund_mc of the locked limits, and lo_duty, a row of
-the project's own.
+lock_time and the stretch rows spur_fund_mc and phase_noise_tracking of the locked
+limits, and lo_duty, a row of the project's own.
 
 ## The lock run
 
@@ -117,6 +118,141 @@ Every point of the sweep is a lock run as the lock bench's, with the injection e
 at 20 ns and 100 ns allowed for lock, which ends with the lock test's window since no spur
 is read. The range is therefore the band that locks within the specification's lock time. A trial with the injection on from power-up instead
 locked at no frequency in 180 ns, because the injector bias was still settling.
+
+## Phase-noise bench
+
+The phase-noise bench measures the stretch row phase_noise_tracking, which holds the
+output's phase noise to the input's plus 6.02 dB within 1 dB at tt with 100 mV on each
+input. ngspice's transient has no device noise, so the bench adds it as current sources.
+It runs the trim search as the lock bench does, and then two runs of the extracted block
+at the code found (`cedil/benches/pnoise.py`). Each is the lock run's power-up transient,
+2.17 us long.
+
+| Run | Input phase | Device sources | Gives |
+| --- | --- | --- | --- |
+| tracking | white noise at -120 dBc/Hz | on | `pn_in_dbc`, `pn_out_dbc`, `excess_db` |
+| device | clean | on, the same samples | `pn_device_dbc`, the block's own noise, and `pn_floor_dbc`, the clean input's reading |
+
+`excess_db` is |pn_out_dbc - (pn_in_dbc + 6.02)|. Each figure is the linear mean of L(f)
+over the offset band from 1 to 10 MHz, which lies well inside the locking range at
+100 mV (359.1 to 423.6 MHz at the output).
+
+### Input noise
+
+INP and INN carry the lock bench's 200 MHz sines of 100 mV about 0.5 V, with the sine's
+argument taken from a node whose voltage is the phase in radians. That node carries white
+noise as Gaussian samples 5 ns apart, one input period, joined linearly. Samples of rms a,
+step T apart, give a one-sided S_phi of 2 a^2 T, so L(f) = a^2 T, and a = 14.1 mrad sets
+-120 dBc/Hz. The density is 0.07 dB down at 10 MHz and has nulls at multiples of 200 MHz,
+so the input's crossings, which sample its phase 400 million times a second, fold no noise
+into the band.
+
+We take -120 dBc/Hz because it is the level at which the block's own noise starts to
+show. A 200 MHz source that is much quieter than this leaves the LO's noise to the block,
+which the device run then measures on its own. One that is much noisier hides the block
+and passes the row whatever the ring adds. The excess at another input level follows from
+`pn_device_dbc` and the tracking run.
+
+### Device noise
+
+Every MOSFET and poly resistor of the extracted block, 187 devices, gets a current source
+across its drain and source or across its two ends (`cedil/benches/noise.py`). The levels
+come from the models at each device's operating point in the locked cycle.
+
+1. A lock run at the found code, 130 ns long, keeps every MOSFET's gm and every device
+   net over its last two input periods.
+2. Each MOSFET's operating point is the sample of its largest gm. For a ring, latch or
+   buffer device that is the middle of its transition, where its noise moves the
+   crossings most, and for a bias or DAC device it is its DC point. A resistor takes the
+   mean of its two periods.
+3. A replica of each device is held between ideal sources at those voltages, with its
+   terminal current copied into one noiseless 1 ohm load. One `.noise` run at 1 and 10 MHz
+   then reports each replica's own thermal and flicker densities.
+4. The white level is the total less the flicker at 10 MHz. For a MOSFET it is 4kT gamma
+   gm, and gamma comes out between 0.73 and 2.6 for the 120 devices with gm above 1 uS,
+   near 1.8 for the ring nfets and 0.8 to 1.0 for the pfets. The other 61 are dummies and
+   switches that are off.
+5. The flicker is kept where it exceeds 1% of the white level at 1 MHz, with its slope
+   read between 1 and 10 MHz, 1.2 for the nfets and 0.88 for the pfets. It is kept on all
+   120, and at 1 MHz it reaches 3.7 times the white level.
+
+A stationary source at the largest gm also runs while its device is off, so the device
+run errs towards more noise. The res_xhigh_po model gives noise only for its contact
+ends, so the buffer's two bias resistors carry 1.7e-28 A^2/Hz where 4kT/R would be about
+1e-25. A hand estimate of 4kT/R at the buffer's input gives -142 dBc/Hz at LOP, so the
+bench follows the model there.
+
+Each source plays white samples 100 ps apart joined linearly, the lock run's largest
+step. Its density is flat to 0.2 dB at 400 MHz and 1.7 dB down at 1.2 GHz, three times
+the LO, and its noise bandwidth is 1/(3 x 100 ps) = 3.3 GHz. The flicker is white noise
+shaped in frequency, with no component at zero frequency.
+
+ngspice's trnoise draws a new sequence on every run whatever seed it is given, through
+`setseed`, `rndseed` or `.options seed`, which would break the rule of fixed seeds. The
+bench therefore draws the same kind of samples with numpy's generator at fixed seeds and
+plays them through XSPICE `filesource` sources, 32 columns to a source, since a source of
+120 columns stopped ngspice without a message. ngspice lowers `trtol` from 7 to 1 in a deck
+with an XSPICE device, which made a run half again as long, so the deck sets `xtrtol=7`,
+the lock run's setting.
+
+### Static check of the sources
+
+The sizing rule is held against `.noise` on two static cases, taken as the schematic sizes
+them. The ring inverter is stage 1 of ring A with its gate tied to its drain, its source at
+0.8 V and 15 fF on its output. The DAC leg is the first unit leg with the reference that it
+mirrors, 5 uA into the reference and a noiseless 20 kohm load. Each case's operating point,
+replicas and sources come from the same code as the bench's, and a 40 us transient with the
+sources is read with a Welch estimate over 4 us segments, leaving out the first.
+
+| Case | 1 to 10 MHz | 1 to 4 MHz | 4 to 7 MHz | 7 to 10 MHz |
+| --- | --- | --- | --- | --- |
+| ring inverter | +0.38 dB | +0.53 dB | +0.12 dB | +0.58 dB |
+| DAC leg | +0.11 dB | +0.20 dB | -0.06 dB | +0.10 dB |
+
+The table gives the transient's density over `.noise`'s at the same node, in a run of
+`noise.static_check` at commit 33a02d3. `tests/test_noise.py` holds every band within 1 dB.
+Each case's transient takes about 24 CPU s.
+
+### Measurement
+
+The crossings of LOP - LON and of INP - INN in both senses are taken over 2.05 us from
+120 ns, which is the enable plus the specification's 100 ns lock time. Each edge's phase
+error is read against the least-squares grid of its own edges, with an offset between
+rising and falling edges so that a duty other than 50% adds nothing. A Welch average of
+Hann segments of 1 us, overlapping by half, gives three averages and bins 1 MHz apart
+(`cedil/benches/phase.py`). Both spectra come from the same run and the same input
+sequence, so the excess is read against the input as measured, not as set.
+
+A run counts as locked when the output's crossings cover the window, come at twice the
+input's rate within 1e-4, and stay within pi/2 of their grid. A run that is not locked
+prints `locked = 0` and no phase-noise figure.
+
+### Figures
+
+| Figure | Value |
+| --- | --- |
+| code | 2, found in one run |
+| pn_in_dbc | -121.53 dBc/Hz |
+| pn_out_dbc | -114.58 dBc/Hz |
+| excess_db | 0.93 dB, against at most 1 dB |
+| pn_device_dbc | -118.85 dBc/Hz |
+| pn_floor_dbc | -181.07 dBc/Hz |
+| averages | 3 |
+| CPU s | 28.9 for the search, 662.7 for the three runs after it |
+
+The figures come from `signoff sim signoff/wake-rx-400.toml pnoise --corner tt --at
+vinj=0.1` at commit 33a02d3. The row is met with 0.07 dB to spare. The block's own noise
+is 3.3 dB below the input's 6.02 dB image, so the ring adds about 1 dB at this input level.
+The input reads 1.5 dB below its set level, which is the spread of three averages, and the
+excess does not depend on it. Two scratch runs of an earlier variant that used trnoise
+sources, so with other noise sequences, read the input at -120.0 and -119.0 dBc/Hz and the
+excess at 0.81 and 0.27 dB.
+
+![Phase noise at tt and 100 mV](figures/pnoise_tt_100mv.png)
+
+The plot is drawn by `doc/figures/plot_pnoise.py` from the bench's run folder. Within the
+band the output follows the input's image bin by bin within 3 dB, and the block's own noise
+lies 1.4 to 6.5 dB below that image. From 15 to 40 MHz it lies 7 to 12 dB below.
 
 ## Duty cycle
 
@@ -266,6 +402,9 @@ measurement is held by tests against a value known beforehand.
 | range against the sizer | the bench prints `predicted_pct` beside `lock_pct`, and the schematic's edges are held to the prediction by `tests/test_predictions.py` | |
 | trim search | fake runs with known locking codes, gaps and silent rings | `tests/test_search.py` |
 | bench command | signoff's environment, the first code and the printed lines, with missing and garbled inputs | `tests/test_command.py` |
+| phase noise | a written waveform with a 3 MHz phase modulation of index 0.1 reads its sideband within 0.2 dB of J1/J0 (-26.01 dBc), and a doubled copy 6.02 dB higher; written edges with 200 fs of white jitter read (2 pi f sigma)^2 / 2f within 0.5 dB; short, garbled and flat waveforms fail | `tests/test_phase.py` |
+| phase-noise lock | written runs whose output slips, strays past pi/2, or stops halfway read unlocked and print no phase-noise figure | `tests/test_pnoise.py` |
+| device sources | written samples read their white and flicker densities, and the static cases agree with `.noise` within 1 dB in each band | `tests/test_noise.py` |
 
 ## CPU budget
 
@@ -278,8 +417,10 @@ seconds (`runs`, `cpu_s`), and the table below sums them over the CI run of comm
 | lock bench, nine corners at two amplitudes | 18 | 24 | 698 | 29.1 |
 | lock bench, 40 mismatch samples | 40 | 42 | 1098 | 26.1 |
 | range bench, tt at two amplitudes | 2 | 32 | 941 | 29.4 |
+| phase-noise bench, tt at 0.1 V | 1 | 1 search run, 1 lock run of 130 ns, 2 runs of 2.17 us | 692 | 270 a long run |
 
-That run took 47 min 3 s, with the spec check at 1986 s, the faults check at 723 s and
+The phase-noise row comes from `signoff sim` at commit 33a02d3, before CI ran the bench.
+The run of 4232787 took 47 min 3 s, with the spec check at 1986 s, the faults check at 723 s and
 `make test` at 1121 s beside them. The CI run of commit 602855f, on the row layout, summed
 34.9, 40.1 and 38.2 CPU s a run for the same stages.
 
