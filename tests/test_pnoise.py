@@ -140,6 +140,7 @@ def test_an_unlocked_case_prints_no_phase_noise(which, capsys):
 
 def write_waves(path: Path, columns: int = 2 * len(pnoise.PROBES), hole: bool = False) -> Path:
     data = np.arange(5 * columns, dtype=float).reshape(5, columns) * 1e-3
+    data[:, 0::2] = data[:, :1]
     if hole:
         data[2, 3] = np.nan
     np.savetxt(path, data)
@@ -151,6 +152,15 @@ def test_a_waves_file_reads_each_probe(tmp_path):
     assert list(waves) == list(pnoise.PROBES)
     assert time[1] == pytest.approx(8e-3)
     assert waves["lon"][0] == pytest.approx(3e-3)
+
+
+def test_a_waves_file_whose_time_columns_differ_fails(tmp_path):
+    path = write_waves(tmp_path / "waves.txt")
+    data = np.loadtxt(path)
+    data[3, 2] += 1e-4
+    np.savetxt(path, data)
+    with pytest.raises(waveform.WaveformError, match="time columns differ"):
+        pnoise.read_waves(path)
 
 
 @pytest.mark.parametrize("fault", ["nan", "columns", "missing"])

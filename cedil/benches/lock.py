@@ -24,7 +24,6 @@ LOCK_ALLOWANCE = 100e-9  # s, the specification's lock time
 STEP = 100e-12  # s, the largest time step (doc/benches.md)
 FREQUENCY_SPAN = 50e-9
 PROBES = ("lop", "lon", "xdut.a1", "xdut.b1", "xdut.a3", "xdut.b3", "xdut.vr")
-COLUMNS = 2 * (len(PROBES) + 1)
 PARAMETERS = ("process", "temp", "code", "vinj", "fin", "stop", "step", "enable", "header", "supply", "klu")
 
 
@@ -99,23 +98,22 @@ print finished
 """
 
 
-def read_waves(path: Path) -> tuple[np.ndarray, dict]:
-    """The time axis and one array a probe, from the columns that wrdata wrote."""
+def read_waves(path: Path, names: tuple[str, ...] = (*PROBES, "i(vddc)")) -> tuple[np.ndarray, dict]:
+    """The time axis and one array a vector, from the columns that wrdata wrote for names."""
     if not path.is_file():
         raise waveform.WaveformError(f"no waves file at {path}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise waveform.WaveformError(f"{path}: unreadable row ({error})") from error
-    if data.shape[1] != COLUMNS or data.shape[0] < 2:
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
         raise waveform.WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                                     f"expected {COLUMNS} columns")
+                                     f"expected {2 * len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise waveform.WaveformError(f"{path}: a value is not finite")
     time = data[:, 0]
     if np.any(data[:, 0::2] != time[:, None]):
         raise waveform.WaveformError(f"{path}: the time columns differ")
-    names = (*PROBES, "i(vddc)")
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 

@@ -186,19 +186,7 @@ def operating_points(netlist: Path, models: str, cell: noise.Cell, code: int, vi
 
 
 def read_waves(path: Path) -> tuple[np.ndarray, dict]:
-    if not path.is_file():
-        raise waveform.WaveformError(f"no waves file at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise waveform.WaveformError(f"{path}: unreadable row ({error})") from error
-    if data.shape[1] != 2 * len(PROBES) or data.shape[0] < 2:
-        raise waveform.WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                                     f"expected {2 * len(PROBES)} columns")
-    if not np.all(np.isfinite(data)):
-        raise waveform.WaveformError(f"{path}: a value is not finite")
-    time = data[:, 0]
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(PROBES)}
+    return lock.read_waves(path, PROBES)
 
 
 def analyse(time, waves: dict, fin: float, start: float, stop: float, cpu_seconds: float) -> Case:
