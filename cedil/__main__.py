@@ -183,6 +183,18 @@ def wiring(arguments: argparse.Namespace) -> int:
     return 1 if missed else 0
 
 
+def check_layout(arguments: argparse.Namespace) -> int:
+    from cedil.layout import guard
+
+    return guard.main(Path(arguments.folder))
+
+
+def antenna(arguments: argparse.Namespace) -> int:
+    from cedil.layout import antenna as antennas
+
+    return antennas.main(Path(arguments.folder))
+
+
 def free_running(arguments: argparse.Namespace) -> int:
     from cedil.benches import free, waveform
     from cedil.ngspice import NgspiceError
@@ -285,6 +297,14 @@ def main(argv: list[str] | None = None) -> int:
     free_parser.add_argument("--runs", default="build/free-running", help="folder for the ngspice runs")
     free_parser.add_argument("--jobs", type=int, default=2)
     free_parser.set_defaults(run=free_running)
+
+    guard_parser = commands.add_parser("check-layout", help="the guard rings of a built block's GDS")
+    guard_parser.add_argument("folder", metavar="BUILD_FOLDER")
+    guard_parser.set_defaults(run=check_layout)
+
+    antenna_parser = commands.add_parser("antenna", help="Magic's antenna check of a built block's GDS")
+    antenna_parser.add_argument("folder", metavar="BUILD_FOLDER")
+    antenna_parser.set_defaults(run=antenna)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

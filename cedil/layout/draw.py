@@ -53,21 +53,15 @@ class Drawing:
         self.centred(rules.MET4, x, y, high, high)
 
     def ring(self, left, bottom, right, top, implant):
-        """Tap ring with contacts up to met1; the outline is the outer edge of the tap.
-
-        The long sides carry local interconnect only as a pad under each contact. A local
-        interconnect rail there would carry next to nothing beside the met1, but the
-        resistance extraction makes it one more chain of resistors, rung to the tap and the
-        met1 at every contact, and every lock run pays for that chain."""
+        """Closed tap ring with its local interconnect and met1, and contacts between them;
+        the outline is the outer edge of the tap."""
         width = rules.RING_WIDTH
         long_sides = [(left, bottom, right, bottom + width), (left, top - width, right, top)]
         short_sides = [(left, bottom, left + width, top), (right - width, bottom, right, top)]
         grow = rules.IMPLANT_OVERLAP
         for side in long_sides + short_sides:
-            for layer in (rules.TAP, rules.MET1):
+            for layer in (rules.TAP, rules.LI, rules.MET1):
                 self.box(layer, *side)
-            if side in short_sides:
-                self.box(rules.LI, *side)
         self.box(implant, left - grow, bottom - grow, right + grow, bottom + width + grow)
         self.box(implant, left - grow, top - width - grow, right + grow, top + grow)
         self.box(implant, left - grow, bottom - grow, left + width + grow, top + grow)

@@ -238,7 +238,7 @@ prints `locked = 0` and no phase-noise figure.
 | pn_device_dbc | -118.85 dBc/Hz |
 | pn_floor_dbc | -181.07 dBc/Hz |
 | averages | 3 |
-| CPU s | 28.9 for the search, 662.7 for the three runs after it |
+| CPU s | 28.9 for the search, then 19 for the operating points, 324 for the tracking run and 320 for the device run, 662.7 in all |
 
 The figures come from `signoff sim signoff/wake-rx-400.toml pnoise --corner tt --at
 vinj=0.1` at commit 33a02d3. The row is met with 0.07 dB to spare. The block's own noise
@@ -417,7 +417,7 @@ seconds (`runs`, `cpu_s`), and the table below sums them over the CI run of comm
 | lock bench, nine corners at two amplitudes | 18 | 24 | 698 | 29.1 |
 | lock bench, 40 mismatch samples | 40 | 42 | 1098 | 26.1 |
 | range bench, tt at two amplitudes | 2 | 32 | 941 | 29.4 |
-| phase-noise bench, tt at 0.1 V | 1 | 1 search run, 1 lock run of 130 ns, 2 runs of 2.17 us | 692 | 270 a long run |
+| phase-noise bench, tt at 0.1 V | 1 | 1 search run, 1 lock run of 130 ns, 2 runs of 2.17 us | 692 | 322 a long run |
 
 The phase-noise row comes from `signoff sim` at commit 33a02d3, before CI ran the bench.
 The run of 4232787 took 47 min 3 s, with the spec check at 1986 s, the faults check at 723 s and
@@ -454,4 +454,6 @@ fingers. In scratch runs, wider DAC fingers cut a run by about a fifth, but a
 pfet finger at L = 0.5 um carried 16 to 20% less current per um at 6 um than at the gm/ID
 tables' 2 um, so the sizer would first have to model them. Drawing the local interconnect
 of the tap rings as pads under their contacts took the resistors of the first sizing from
-8457 to 6381, which cut a run by about a tenth in scratch runs.
+8457 to 6381, which cut a run by about a tenth in scratch runs. The guard-ring check now
+wants that local interconnect closed round every ring, which took the compact layout's
+resistors from 4,477 to 4,532.

@@ -113,8 +113,37 @@ An extracted run took 38.9 CPU s and a schematic run 8.7 CPU s, the means of eig
 
 One lock run at tt, 100 mV and code 1, the length of the lock bench's final run, took 51.6 CPU s on the extracted netlist of commit e0d2a82 and 48.7 CPU s on that of the compact layout, run side by side on this machine with other jobs. ngspice spends most of a run on the devices' models, whose count fell by a sixth, and less on the wiring's resistors. Over the CI runs, the lock bench's runs at the corners cost 29.1 CPU s each on the compact layout (commit 4232787) against 34.9 on the row layout (commit 602855f), both pinned to two cores, and the whole of `.ci/run` took 47 min 3 s against 61 min 3 s (Lock and range benches of wake-rx-400, CPU budget).
 
+## Layout checks
+
+signoff's DRC runs the kit's deck without its antenna rules, and no check of signoff's holds the guard rings, so two checks of Cedil's own read the built GDS.
+
+| Check | Command | What it holds | Build of this tree |
+| --- | --- | --- | --- |
+| guard rings | `python3 -m cedil check-layout build/wake-rx-400` | every nfet diffusion lies inside a closed p+ tap loop outside the n-wells, and every n-well's diffusion inside a closed n+ tap loop within that well; the local interconnect and the met1 over each loop are closed too, and one of them carries the ring's net label, VSS or VDDC | fails on the two core n-wells |
+| antennas | `python3 -m cedil antenna build/wake-rx-400` | Magic's `antennacheck` with the kit's sky130A.tech, after an extraction of the GDS, finds no gate over its ratio | passes |
+
+The guard-ring check (`cedil/layout/guard.py`) works on KLayout regions. A loop is a tap polygon with a hole, and a ring holds when the devices or the well's diffusion lie in that hole. A gap cut across a ring removes the hole, so a broken ring reads as an absent one. The check looks at geometry and labels only, not at the contacts between the layers. The substrate ring and the periphery's n-tap ring now carry local interconnect along every side, which took the extracted netlist from 4,477 to 4,532 resistors, and both pass. Each core n-well has its n+ tap as a strip along its outer edge only, so the check fails there and `.ci/run` does not run it yet.
+
+A closed ring round each core n-well was drawn and then set aside. Its inner side crossed the gap between the landing zone and the pfet row, inside the n-well, and each gate slab jumped it on a met2 strap between two vias. Both forms below passed drc, lvs and the guard-ring check, and both took the locking range at tt and 0.1 V under the specification's 15%, where this layout gives 16.49% (Lock, range and phase-noise benches of wake-rx-400, Figures).
+
+| Form | Wiring on A1, A3, B1 (fF) | Range at tt, 0.1 V | Band at the output (MHz) |
+| --- | --- | --- | --- |
+| slabs at full width, 0.2 um from the ring | 17.1, 20.1, 16.4 | 14.91% | 361.4 to 419.7 |
+| slabs narrowed to their via pads beside the ring, a 0.34 um inner side | 16.7, 19.8, 15.9 | 14.79% | 364.6 to 422.8 |
+
+Both ranges are from `python3 -m cedil bench range` at code 2, the first under `signoff sim` and the second in a scratch folder, on the extracted netlists of the two layouts. Most of the added wiring was coupling to VDDC. Narrowing the slabs took off about 0.4 fF of it but not the loss of range, so the ring nets' wiring alone does not explain that loss, and the cause is not known yet.
+
+The antenna check (`cedil/layout/antenna.py`) runs Magic on the GDS with the kit's magicrc, extracts the top cell and runs `antennacheck` in its debug mode, the only mode that lists the violations. It fails unless Magic's own lines show that the extraction and the check ran to their end, every line in the check's section belongs to a violation, and Magic's count of feedback marks agrees with the violations listed. On the metal4 plane the kit's rule counts the metal's sidewall, perimeter times 0.845 um, over the gate area. For the written test layout, a 0.15 um by 1 um gate on a 100 um met4 wire 0.5 um wide, that is 2 x 100.5 x 0.845 / 0.15 = 1132 by hand, and Magic reports 1132.6 against its limit of 400. An earlier scratch run of the first-cut sizes failed MIN5 and MIN6 on metal4 at 430 to 450, and the compact layout passes with no mend. In a scratch run with every limit of a copy of the tech file set to 1, so that each gate's ratio is printed, the largest was 96.2 on metal4, at the NMOS injectors, and 40.0 at the PMOS injectors.
+
+Two planted faults of the layout generator are `[[fault]]` entries of `signoff/wake-rx-400.toml`, each a patch under `tests/faults/` that signoff applies to a copy before it rebuilds the GDS.
+
+| Fault | Patch | Fails |
+| --- | --- | --- |
+| open-injector-gate | a 0.3 um gap in the met1 stub of MIN5 just above its gate contacts, so the gate floats apart from GN5 | lvs |
+| cut-spacing | the second contact of the centre substrate strip 0.3 um from the first, 0.13 um between the licons and between the mcons | drc |
+
 ## Misses
 
 - **Targets.** The free-running share, the wiring and the area miss their targets, as in the section Targets.
-- **Guard rings.** Each core n-well has its n+ strip along the outer edge only. A strip on the gap side would cross every column's gate slab, and the guard-ring check that would hold it is not built (pending row `cedil:guard-ring-check`).
+- **Guard rings.** Each core n-well has its n+ strip along the outer edge only, and the guard-ring check fails there (pending row `cedil:guard-ring-check`). The closed rings that were tried cost the locking range, as in the section Layout checks.
 - **Narrow DAC legs.** A leg of fewer than four fingers has one piece a finger, so its centroid lies off the centre line. The larger sizes of `tests/test_layout.py` make a block of 10,093 um2, a listed miss there.
