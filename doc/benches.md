@@ -241,7 +241,10 @@ prints `locked = 0` and no phase-noise figure.
 | CPU s | 28.9 for the search, then 19 for the operating points, 324 for the tracking run and 320 for the device run, 662.7 in all |
 
 The figures come from `signoff sim signoff/wake-rx-400.toml pnoise --corner tt --at
-vinj=0.1` at commit 33a02d3. The row is met with 0.07 dB to spare. The block's own noise
+vinj=0.1` at commit 33a02d3, and the two-core CI run of commit a29b2fc printed the same
+excess, 0.929 dB. The row is met with 0.07 dB to spare. In the CI run of commit 79042cd,
+whose substrate and periphery rings carry closed local interconnect, the bench read
+-121.52, -114.60 and -118.92 dBc/Hz and an excess of 0.902 dB. The block's own noise
 is 3.3 dB below the input's 6.02 dB image, so the ring adds about 1 dB at this input level.
 The input reads 1.5 dB below its set level, which is the spread of three averages, and the
 excess does not depend on it. Two scratch runs of an earlier variant that used trnoise
@@ -420,6 +423,19 @@ seconds (`runs`, `cpu_s`), and the table below sums them over the CI run of comm
 | phase-noise bench, tt at 0.1 V | 1 | 1 search run, 1 lock run of 130 ns, 2 runs of 2.17 us | 692 | 322 a long run |
 
 The phase-noise row comes from `signoff sim` at commit 33a02d3, before CI ran the bench.
+
+The two-core CI run of commit a29b2fc, the first with the phase-noise bench, took 57 min
+17 s, with the spec check at 2434 s, the faults check at 895 s and `make test` at 1392 s
+beside them, while other jobs ran on the machine's other cores. The run of commit 79042cd,
+alone on the machine until a test run took the other cores during its faults check, took
+69 min 47 s, over the hour, with the spec check at 3146 s, the
+faults check at 929 s for five faults and `make test` at 1594 s. Its runs cost more CPU
+seconds than the same runs had before: 32.9 a lock run against 29.1, 37.8 a range run
+against 29.4, and 495 and 529 for the two long phase-noise runs against 324 and 320 under
+`signoff sim`. A lock run at tt and code 2 alone on one core took 27 CPU s on the same
+netlist after that run, so the CPU seconds of a run vary from one CI run to the next by
+more than the bench's share, and the hour is not met with margin.
+
 The run of 4232787 took 47 min 3 s, with the spec check at 1986 s, the faults check at 723 s and
 `make test` at 1121 s beside them. The CI run of commit 602855f, on the row layout, summed
 34.9, 40.1 and 38.2 CPU s a run for the same stages.

@@ -115,7 +115,7 @@ One lock run at tt, 100 mV and code 1, the length of the lock bench's final run,
 
 ## Layout checks
 
-signoff's DRC runs the kit's deck without its antenna rules, and no check of signoff's holds the guard rings, so two checks of Cedil's own read the built GDS.
+signoff's DRC runs the kit's deck without its antenna rules, and no check of signoff's holds the guard rings, so two checks of Cedil's own read the built GDS. `.ci/run` runs the antenna check after `make` and fails when it fails.
 
 | Check | Command | What it holds | Build of this tree |
 | --- | --- | --- | --- |
@@ -131,7 +131,7 @@ A closed ring round each core n-well was drawn and then set aside. Its inner sid
 | slabs at full width, 0.2 um from the ring | 17.1, 20.1, 16.4 | 14.91% | 361.4 to 419.7 |
 | slabs narrowed to their via pads beside the ring, a 0.34 um inner side | 16.7, 19.8, 15.9 | 14.79% | 364.6 to 422.8 |
 
-Both ranges are from `python3 -m cedil bench range` at code 2, the first under `signoff sim` and the second in a scratch folder, on the extracted netlists of the two layouts. Most of the added wiring was coupling to VDDC. Narrowing the slabs took off about 0.4 fF of it but not the loss of range, so the ring nets' wiring alone does not explain that loss, and its cause is not known yet. In the narrowed form the ring nets each carry 1.0 to 1.2 fF more than in this layout, GP7 1.0 fF more, and the buffer's XA, XB, OA and OB 0.7 fF more each.
+Both ranges are from `python3 -m cedil bench range` at code 2, the first under `signoff sim` and the second in a scratch folder, on the extracted netlists of the two layouts. In the narrowed form the first points outside the band failed on drift, 0.0077 of an output period at 363.8 MHz and 0.0052 at 423.6 MHz against the lock test's 0.005, so each edge is where the lock takes longer than the 100 ns that the range bench allows. Most of the added wiring was coupling to VDDC. Narrowing the slabs took off about 0.4 fF of it but not the loss of range, so the ring nets' wiring alone does not explain that loss, and its cause is not known yet. In the narrowed form the ring nets each carry 1.0 to 1.2 fF more than in this layout, GP7 1.0 fF more, and the buffer's XA, XB, OA and OB 0.7 fF more each.
 
 The antenna check (`cedil/layout/antenna.py`) runs Magic on the GDS with the kit's magicrc, extracts the top cell and runs `antennacheck` in its debug mode, the only mode that lists the violations. It fails unless Magic's own lines show that the extraction and the check ran to their end, every line in the check's section belongs to a violation, and Magic's count of feedback marks agrees with the violations listed. On the metal4 plane the kit's rule counts the metal's sidewall, perimeter times 0.845 um, over the gate area. For the written test layout, a 0.15 um by 1 um gate on a 100 um met4 wire 0.5 um wide, that is 2 x 100.5 x 0.845 / 0.15 = 1132 by hand, and Magic reports 1132.6 against its limit of 400. An earlier scratch run of the first-cut sizes failed MIN5 and MIN6 on metal4 at 430 to 450, and the compact layout passes with no mend. In a scratch run with every limit of a copy of the tech file set to 1, so that each gate's ratio is printed, the largest was 96.2 on metal4, at the NMOS injectors, and 40.0 at the PMOS injectors.
 
