@@ -29,8 +29,10 @@ NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 UNIT = 2.0  # um, the tables' reference width
 
 # Wiring on each ring net, summed per net by `python3 -m cedil wiring` from the "rc" extraction
-# of the compact layout of these sizes (Layout of wake-rx-400, Wiring). A3 and B3 carry the
-# buffer capacitors' bottom plates.
+# of the compact layout of commit 7b92d1e, before its core n-tap rings were closed (Layout of
+# wake-rx-400, Wiring). A3 and B3 carry the buffer capacitors' bottom plates. The present
+# layout carries up to 2.6 fF more. With its figures RING_SHARE would take the rings to three
+# nfet and five pfet units, so the table stands (Sizer of wake-rx-400, Method).
 WIRING = {"A1": 15.7e-15, "A2": 11.7e-15, "A3": 18.7e-15, "B1": 14.8e-15, "B2": 11.9e-15, "B3": 19.1e-15}
 NO_WIRING = dict.fromkeys(WIRING, 0.0)
 
@@ -77,7 +79,10 @@ LATCH_SHARE = 1 / 6
 # is read this much closer to VDDC.
 DAC_HEADROOM_ALLOWANCE = 0.03  # V
 
-DESIGN_MARGIN = 4 / 3  # on the specification's locking range, for the model's own error
+# Margin on the specification's locking range. With the core's n-tap rings closed, the sizes
+# of three injector units measured 14.8% at tt and 100 mV on the extracted block, where the
+# model gave 25.2%, about 1 / 1.7 of it (Sizer of wake-rx-400, Injectors).
+DESIGN_MARGIN = 1.7
 MOST_INJECTOR_UNITS = 12
 PMOS_SHARE = 0.5  # quiescent current of the PMOS pair over the NMOS pair's
 TOP_CODE_CURRENT = 230e-6  # A from VDDC at tt, top code, stronger amplitude (the plan's budget)

@@ -372,8 +372,9 @@ Figures are those of Layout of wake-rx-400 unless a run is named.
    * - 3
      - The core n-wells have a tap strip at their outer edge only, and the plan asks
        for an n-tap ring around every n-well.
-     - Open. A strip on the gap side would cross every column's gate slab. It goes
-       to the guard-ring check, whose pending row stays.
+     - Handled. Each core n-well has a closed n-tap ring, whose inner side crosses
+       the gap with every gate slab jumping it on met2, and the guard-ring check
+       passes in CI (Layout of wake-rx-400, Closing the core rings).
    * - 4
      - The buffer pfets on VDDO sit in the VDDC well, so a VDDO above VDDC forward
        biases their sources.
@@ -424,6 +425,5 @@ Figures are those of Layout of wake-rx-400 unless a run is named.
    * - 13
      - The floorplan reported no extracted comparison, no wiring after the sizer was
        re-run, and no DRC, LVS, antenna or guard-ring result.
-     - Handled for DRC, LVS, extraction, wiring and the free-running comparison,
-       which Layout of wake-rx-400 gives. The antenna and guard-ring checks are not
-       built, and their pending rows stay.
+     - Handled. Layout of wake-rx-400 gives DRC, LVS, extraction, wiring, the
+       free-running comparison and the antenna and guard-ring checks.

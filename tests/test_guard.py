@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cedil.layout import guard, rules
+from cedil.layout import core, guard, rules
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "build/wake-rx-400/doubler.gds"
@@ -129,8 +129,6 @@ def replace(layout, top, layer, shapes):
     top.shapes(layout.layer(*layer)).insert(shapes)
 
 
-@pytest.mark.xfail(strict=True, reason="each core n-well has its n+ tap as a strip on its outer edge only; a closed "
-                                        "ring across the gap cost the locking range at tt and 0.1 V")
 def test_the_block_holds():
     assert guard.check(built(), "doubler") == []
 
@@ -166,6 +164,33 @@ def test_the_block_without_its_ntap_rings_fails(tmp_path):
     layout.write(str(tmp_path / "copy.gds"))
     problems = guard.check(tmp_path / "copy.gds", "doubler")
     assert sum("n-tap ring: no closed n+ tap loop" in problem for problem in problems) == nwell.count(), problems
+
+
+def cut_inner_side(tmp_path, layers):
+    """A copy of the block with a 0.5 um gap in the layers across the inner side of the upper
+    core half's n-tap ring, the side that crosses the gap, and the problems found in it."""
+    layout, top = block()
+    tap, nsdm, nwell = (region(layout, top, layer) for layer in (rules.TAP, rules.NSDM, rules.NWELL))
+    loops = sorted((polygon.bbox() for polygon in (tap & nsdm & nwell).each() if polygon.holes()),
+                   key=lambda box: box.area(), reverse=True)
+    ring = max(loops[:2], key=lambda box: box.bottom)
+    x = ring.center().x
+    gap = db.Region(db.Box(x, ring.bottom - 500, x + 500, ring.bottom + core.INNER_SIDE + 100))
+    for layer in layers:
+        replace(layout, top, layer, region(layout, top, layer) - gap)
+    layout.write(str(tmp_path / "copy.gds"))
+    return guard.check(tmp_path / "copy.gds", "doubler")
+
+
+def test_the_block_with_a_gap_in_an_inner_side_fails(tmp_path):
+    problems = cut_inner_side(tmp_path, (rules.TAP, rules.LI, rules.MET1))
+    assert sum("n-tap ring: no closed n+ tap loop" in problem for problem in problems) == 1, problems
+
+
+def test_the_block_with_a_gap_in_an_inner_side_of_met1_fails(tmp_path):
+    problems = cut_inner_side(tmp_path, (rules.MET1,))
+    assert len(problems) == 1 and "n-tap ring at" in problems[0] and "its met1 is not one closed loop" in problems[0], \
+        problems
 
 
 def test_a_gds_without_the_top_cell_fails(tmp_path):

@@ -2,6 +2,7 @@ import dataclasses
 import itertools
 import json
 import tomllib
+from collections import Counter
 from dataclasses import asdict
 from pathlib import Path
 
@@ -435,7 +436,9 @@ def test_ring_net_check_catches_two_lanes_merged(monkeypatch):
 
 def test_every_port_gets_a_label(assembled):
     circuit_, drawing, _, _ = assembled
-    assert sorted(text for _, text, _, _ in drawing.labels) == sorted(circuit_.ports)
+    # each port once, and VDDC again on each core half's n-tap ring
+    labels = Counter(text for _, text, _, _ in drawing.labels)
+    assert labels == Counter({**dict.fromkeys(circuit_.ports, 1), "VDDC": 3})
 
 
 def test_periphery_tracks_sharing_a_level_keep_apart(assembled):

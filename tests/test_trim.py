@@ -131,17 +131,20 @@ def test_a_single_code_fails():
         judge(frequencies, ranges)
 
 
-@pytest.mark.parametrize("holding, chosen", [
-    # Equal top widths, 6 + 7 x 7 and 13 + 7 x 6 units, the least of any trial: the wider base.
-    # The widest base, 19 units, holds too, since the search probes it first.
-    ({6, 13, 19}, 13),
-    # The widest base breaks the rule at tt, so no trial is tried and the widest base,
-    # 19 + 7 x 6 units, is kept with its note.
-    ({6, 13}, 19),
+@pytest.mark.parametrize("holding, at_tt, chosen", [
+    # 19 + 7 x 6, 12 + 7 x 7 and 5 + 7 x 8 units share the least top width: the widest base.
+    ({5, 12, 19}, set(), 19),
+    # The widest base holds at tt alone, so the search goes on, and 5 + 7 x 8 units come
+    # before 13 + 7 x 7.
+    ({5, 13}, {19}, 5),
+    # The widest base breaks the rule at tt, so no trial is tried and it is kept with its note.
+    ({5, 13}, set(), 19),
 ])
-def test_the_search_takes_the_least_top_code_of_the_trims_that_hold(monkeypatch, holding, chosen):
+def test_the_search_takes_the_least_top_code_of_the_trims_that_hold(monkeypatch, holding, at_tt, chosen):
     def written(spec, sizes, tables, corners=sizer.CORNER_NAMES, amplitudes=()):
-        fraction = 0.01 if sizes.dac_base.m in holding else 0.5
+        base = sizes.dac_base.m
+        holds = base in holding or (base in at_tt and tuple(corners) == ("tt",))
+        fraction = 0.01 if holds else 0.5
         frequencies = {(corner, amplitude): [300e6 * (1 + fraction) ** code for code in range(8)]
                        for corner in corners for amplitude in amplitudes or spec.injection_amplitudes}
         return frequencies, dict.fromkeys(corners, 0.2)
@@ -149,4 +152,4 @@ def test_the_search_takes_the_least_top_code_of_the_trims_that_hold(monkeypatch,
     monkeypatch.setattr(sizer, "trim_figures", written)
     result = sizer.size(SPEC)
     assert result.sizes.dac_base.m == chosen
-    assert any(note.startswith("no base and unit") for note in result.notes) is (19 not in holding)
+    assert any(note.startswith("no base and unit") for note in result.notes) is (chosen not in holding)

@@ -33,6 +33,11 @@ RAIL_PITCH = 600
 DAC_GAP = 1000
 NTAP_OFFSET = 700
 TAP_WIDTH = 500
+# The n-tap ring's inner side, narrower than its other sides, crosses the gap just outside
+# the pfet landing zone. Every gate slab jumps it on met2, from a via at the zone to one
+# beyond the ring, with this much met1 spacing on either side of the ring.
+INNER_SIDE = 340
+JUMPER_SPACE = 140
 NFET_TO_TAP = 600
 MET4_PITCH = 800
 
@@ -93,6 +98,8 @@ class Half:
     dac_bar: int = 0
     dac_lanes: dict = field(default_factory=dict)
     ntap: tuple = ()
+    ring: tuple = ()
+    jumpers: tuple = ()
     nwell: tuple = ()
     top: int = 0
     channel: dict = field(default_factory=dict)  # net: y of its track above the half
@@ -323,7 +330,11 @@ class HalfDrawer(Pen):
             half.lanes[net] = half.n_zone + (level + 1) * LANE_PITCH
         y = max(half.lanes.values())
         half.p_zone = y + LANE_PITCH
-        half.pfet_gate = half.p_zone + ZONE_MARGIN + max(item.cell.gate.height() for item in pfets)
+        pad = rules.VIA1_PAD[1] // 2
+        ring_bottom = half.p_zone + rules.STACK_PAD_LOW // 2 + JUMPER_SPACE
+        jumper_top = ring_bottom + INNER_SIDE + JUMPER_SPACE + pad
+        half.jumpers = (half.p_zone, jumper_top)
+        half.pfet_gate = jumper_top + pad + max(item.cell.gate.height() for item in pfets)
         for item in pfets:
             item.y = half.pfet_gate - item.cell.gate.top
         half.p_bar = half.pfet_gate + max(max(s.bottom for s in item.cell.strips) - item.cell.gate.top
@@ -359,14 +370,15 @@ class HalfDrawer(Pen):
         half.dac_bar = max(item.y + min(s.bottom for s in item.cell.strips) for item in dac) + rules.STRIP_VIA_INSET
         strip_top = max(item.y + max(s.top for s in item.cell.strips) for item in dac)
 
+        # n-tap ring round the pfet and DAC rows, its outer side the strip beyond the DAC
         tap_bottom = strip_top + NTAP_OFFSET
         rows = pfets + dac
-        left = min(item.box(item.cell.bbox).left for item in rows) - rules.NTAP_INSIDE
-        right = max(item.box(item.cell.bbox).right for item in rows) + rules.NTAP_INSIDE
+        left = min(item.box(item.cell.bbox).left for item in rows) - rules.NTAP_INSIDE - rules.RING_WIDTH
+        right = max(item.box(item.cell.bbox).right for item in rows) + rules.NTAP_INSIDE + rules.RING_WIDTH
         half.ntap = (left, tap_bottom, right, tap_bottom + TAP_WIDTH)
-        nwell_bottom = min(item.box(item.cell.layers[rules.NWELL]).bottom for item in pfets)
+        half.ring = (left, ring_bottom, right, tap_bottom + TAP_WIDTH)
         grow = rules.NWELL_OVER_TAP
-        half.nwell = (left - grow, nwell_bottom, right + grow, tap_bottom + TAP_WIDTH + grow)
+        half.nwell = (left - grow, ring_bottom - grow, right + grow, tap_bottom + TAP_WIDTH + grow)
         half.top = half.nwell[3]
 
     # drawing
@@ -385,7 +397,8 @@ class HalfDrawer(Pen):
                     outline += item.box(item.cell.layers[layer])
                 drawing.box(layer, outline.left, outline.bottom, outline.right, outline.top)
         drawing.box(rules.NWELL, *half.nwell)
-        strip(drawing, half.ntap, rules.NSDM)
+        drawing.ring(*half.ring, rules.NSDM, INNER_SIDE)
+        drawing.labels.append((rules.MET1_LABEL, SUPPLY, 0, half.ntap[1] + TAP_WIDTH // 2))
 
     def draw_rails(self) -> None:
         """Sources to the tap strip, the ring supply, the output supply or the n-tap."""
@@ -570,7 +583,21 @@ class HalfDrawer(Pen):
         return zone + (1 if item.instance.model == NFET else -1) * rules.STACK_PAD_LOW // 2
 
     def slab(self, column, left, bottom, right, top, item=None) -> None:
-        self.drawing.box(rules.MET1, left, bottom, right, top)
+        low, high = self.half.jumpers
+        if not bottom < low < high < top:
+            self.drawing.box(rules.MET1, left, bottom, right, top)
+        else:
+            # Beside the ring the slab is only its via pad. At its full width there it faced
+            # the ring's met1 and cost each ring net about 0.4 fF more. The lower met2 pad is
+            # as large as a landing's, so that it merges with one landed beside it.
+            pad = rules.VIA1_PAD[1] // 2
+            x = rules.on_grid((left + right) // 2)
+            self.drawing.box(rules.MET1, left, bottom, right, low + rules.STACK_PAD_LOW // 2)
+            self.drawing.box(rules.MET1, left, min(high + pad, top - 2 * rules.GATE_JOG_LOW), right, top)
+            self.drawing.via1(x, low)
+            self.drawing.via1(x, high)
+            self.drawing.box(rules.MET2, x - rules.VIA1_PAD[0] // 2, low, x + rules.VIA1_PAD[0] // 2, high)
+            self.drawing.centred(rules.MET2, x, low, rules.STACK_PAD_LOW, rules.STACK_PAD_LOW)
         net = (item or column.pfet or column.nfet).instance.nets["gate"]
         self.slabs.setdefault(net, []).append((left, bottom, right, top))
 

@@ -52,17 +52,17 @@ class Drawing:
         self.centred(rules.VIA3, x, y, rules.VIA3_SIZE, rules.VIA3_SIZE)
         self.centred(rules.MET4, x, y, high, high)
 
-    def ring(self, left, bottom, right, top, implant):
+    def ring(self, left, bottom, right, top, implant, bottom_width=rules.RING_WIDTH):
         """Closed tap ring with its local interconnect and met1, and contacts between them;
-        the outline is the outer edge of the tap."""
+        the outline is the outer edge of the tap, and the bottom side may be narrower."""
         width = rules.RING_WIDTH
-        long_sides = [(left, bottom, right, bottom + width), (left, top - width, right, top)]
+        long_sides = [(left, bottom, right, bottom + bottom_width), (left, top - width, right, top)]
         short_sides = [(left, bottom, left + width, top), (right - width, bottom, right, top)]
         grow = rules.IMPLANT_OVERLAP
         for side in long_sides + short_sides:
             for layer in (rules.TAP, rules.LI, rules.MET1):
                 self.box(layer, *side)
-        self.box(implant, left - grow, bottom - grow, right + grow, bottom + width + grow)
+        self.box(implant, left - grow, bottom - grow, right + grow, bottom + bottom_width + grow)
         self.box(implant, left - grow, top - width - grow, right + grow, top + grow)
         self.box(implant, left - grow, bottom - grow, left + width + grow, top + grow)
         self.box(implant, right - width - grow, bottom - grow, right + grow, top + grow)
@@ -70,7 +70,7 @@ class Drawing:
         pitch, half = rules.CONTACT_PITCH, width // 2
         along = range(left + half, right - half + 1, pitch)
         points = []
-        for y in (bottom + half, top - half):
+        for y in (bottom + bottom_width // 2, top - half):
             points += [(x, y) for x in along]
         for x in (left + half, right - half):
             points += [(x, y) for y in range(bottom + half + pitch, top - half - pitch + 1, pitch)]
@@ -82,12 +82,12 @@ class Drawing:
         reach, space = rules.LI_PAD // 2, rules.LI_SPACE
         inner = max(x + reach for x in along if x - reach < left + width + space)
         outer = min(x - reach for x in along if x + reach > right - width - space)
-        for y in (bottom + half, top - half):
-            self.box(rules.LI, left, y - half, inner, y + half)
-            self.box(rules.LI, outer, y - half, right, y + half)
+        for y, side in ((bottom + bottom_width // 2, bottom_width), (top - half, width)):
+            self.box(rules.LI, left, y - side // 2, inner, y + side - side // 2)
+            self.box(rules.LI, outer, y - side // 2, right, y + side - side // 2)
             for x in along:
                 if inner + space <= x - reach and x + reach <= outer - space:
-                    self.centred(rules.LI, x, y, rules.LI_PAD, width)
+                    self.centred(rules.LI, x, y, rules.LI_PAD, side)
 
 
 @dataclass

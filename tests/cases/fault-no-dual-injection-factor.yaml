@@ -1,7 +1,7 @@
 # wake-rx-400 with the locking-range target lowered to 8%, for the build of the
-# no-dual-injection-factor fault. The patched sizer predicts about 9% for the laid-out
-# block at 0.1 V, short of 15%, so the committed specification stops before the netlist
-# that the fault's prediction test simulates. Its sizes are those of the committed build.
+# no-dual-injection-factor fault. Against the committed target the patched sizer would
+# draw five injector units. Against this one it draws four, so its sizes are those of
+# the committed build.
 block: wake-rx-400
 kit: sky130
 

@@ -112,9 +112,7 @@ python3 -m cedil antenna build/wake-rx-400
 The first holds the substrate ring round every nfet and an n-tap ring round every
 n-well, each closed in tap, local interconnect and met1 and labelled with its net.
 The second runs Magic's antenna check with the kit's rules. Each prints one line a
-problem and fails when it finds one. `.ci/run` runs the antenna check after `make`.
-The guard-ring check still fails on the two core n-wells and stands in
-`signoff/pending` until they have closed rings.
+problem and fails when it finds one. `.ci/run` runs both after `make`.
 
 The equations of the current-reuse ILFM paper that the sizer uses are checked
 against the paper's own figures by

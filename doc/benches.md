@@ -472,4 +472,5 @@ tables' 2 um, so the sizer would first have to model them. Drawing the local int
 of the tap rings as pads under their contacts took the resistors of the first sizing from
 8457 to 6381, which cut a run by about a tenth in scratch runs. The guard-ring check now
 wants that local interconnect closed round every ring, which took the compact layout's
-resistors from 4,477 to 4,532.
+resistors from 4,477 to 4,532, and to 6,839 once the core's n-tap rings were closed with
+four injector units in each pair.

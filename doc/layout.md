@@ -16,11 +16,12 @@ The core's upper half holds ring A and its latch inverters, and the lower half h
 | --- | --- |
 | nfet row | the nfets of the columns below, gate contacts facing outwards, sources strapped to the centre strip |
 | gap | a landing zone, two met3 lanes, a landing zone, crossed by each column's met1 gate slab and met2 drain vertical |
-| pfet row | the pfets of the columns, in the half's n-well, gate contacts facing the gap |
+| ring side | the inner side of the half's n-tap ring, 0.34 um wide, inside the n-well |
+| pfet row | the pfets of the columns, gate contacts facing the gap |
 | rails | a met2 VDDC rail, then a met2 rail with VR over the rings and VDDO over the buffers |
 | DAC lanes | four met3 lanes, IBIAS, G0, G1 and G2, fed from their spines |
 | DAC row | two pieces of each DAC leg, drains on a met2 bar brought down to VR between the legs, sources on the n-tap |
-| n-tap | an n+ strip on VDDC along the outer edge of the n-well |
+| n-tap | the outer side of the n-tap ring, an n+ strip on VDDC along the outer edge of the n-well |
 
 The columns of a half, from left to right, are shared by both halves.
 
@@ -36,6 +37,8 @@ The columns of a half, from left to right, are shared by both halves.
 | stage 2 | MA2P over MA2N, then latch MLA2 | MB2P over MB2N, then latch MLB2 |
 | dummy | nfet and pfet on their rails | nfet and pfet on their rails |
 
+The n-tap ring on VDDC closes round the pfet and DAC rows of its half, with tap, local interconnect and met1 on every side. Each gate slab jumps the ring's inner side on a met2 strap, between a via at the pfet landing zone and one just beyond the ring, and beside the ring the slab is no wider than its via pads.
+
 An inverter column is a pfet above its nfet. Their gate contacts are joined by one met1 slab across the gap, and their drains by a met2 bar over each row's drain strips and one met2 vertical between the ring and latch columns of the stage. Stage 1 is centred on x = 0, so stage 3 drives stage 1 and stage 1 drives stage 2 on the gap's lower lane, each one column group to the right, and stage 2's output crosses stage 1 to stage 3 on the upper lane. Latch k of ring A, with input B_k and output A_k, stands right of ring A's stage k, and its gate is reached from the lower half on a met3 vertical that passes both nfet rows and the centre strip. Latch k of ring B is reached from the upper half in the same way.
 
 The injector devices stand against stage 1 on either side at mirrored x, the right one drawn mirrored, and so do their capacitors C5 to C8 and resistors R5 to R8 in the areas. The injector gates and the return legs' gates (IBIAS for MDCA, VBN for MDCB) land in the gap from met4 verticals that come down from the areas. Each DAC leg is drawn as four pieces, two in each DAC row at mirrored x, so that its centroid lies on x = 0. A leg of fewer than four fingers has one piece a finger.
@@ -46,51 +49,51 @@ Every row of the core, each DAC row and each periphery row ends in a dummy on it
 
 ## Targets
 
-The figures below are of the build of the tree of this report, whose sizes the sizer derived with the wiring table that this layout gave (Sizer of wake-rx-400, Method). The wiring and element counts come from `python3 -m cedil wiring` on the netlist that `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` leaves, and the frequencies from `python3 -m cedil free-running build/wake-rx-400 --netlist` on the same netlist. drc, lvs and pex pass.
+The figures below are of the build of the tree of this report. Its sizes were derived with the wiring table of the layout before the core's n-tap rings were closed (Sizer of wake-rx-400, Method). The wiring and element counts come from `python3 -m cedil wiring` on the netlist that `signoff run signoff/wake-rx-400.toml --only drc,lvs,pex` leaves, and the frequencies from `python3 -m cedil free-running build/wake-rx-400 --netlist` on the same netlist. drc, lvs and pex pass.
 
 | Target | Reached |
 | --- | --- |
-| laid-out free-running frequency at every code, at least 75% of the schematic's | 64.1% to 64.8%, missed |
-| wiring on each of A1, A2, A3, B1, B2 and B3, at most 10 fF | 11.7 to 19.2 fF, missed |
-| core area, at most 5,000 um2 | 7,328 um2, missed (the specification's limit is 10,000 um2) |
+| laid-out free-running frequency at every code, at least 75% of the schematic's | 65.8% to 66.3%, missed |
+| wiring on each of A1, A2, A3, B1, B2 and B3, at most 10 fF | 13.1 to 19.2 fF, missed |
+| core area, at most 5,000 um2 | 7,299 um2, missed (the specification's limit is 10,000 um2) |
 
-The three targets are missed, and the block still meets the specification's locking range (Sizer of wake-rx-400, Targets). The compact layout took the wiring of every ring net to between a half and three fifths of the row layout's, but the laid-out share of the frequency rose only from 57% to 64%, since the rings are the same devices and each ring node still carries wiring of the order of its devices' own capacitance. The block is 69.8 um wide and 104.3 um tall. Its width is set by the poly resistors of the areas, 50.6 um from end to end of each row, and the spines beside them, and its height by the two areas, the core and the periphery stacked.
+The three targets are missed, and the block still meets the specification's locking range (Sizer of wake-rx-400, Targets). The compact layout took the wiring of every ring net to between a half and three fifths of the row layout's, but the laid-out share of the frequency rose only from 57% to 66%, since the rings are the same devices and each ring node still carries wiring of the order of its devices' own capacitance. The block is 70.1 um wide and 104.2 um tall. Its width is set by the poly resistors of the areas, 50.6 um from end to end of each row, and the spines beside them, and its height by the two areas, the core and the periphery stacked.
 
 ## Wiring
 
-| Net | Compact layout (fF) | Row layout of commit e0d2a82 (fF) |
-| --- | --- | --- |
-| A1 | 15.7 | 25.6 |
-| A2 | 11.7 | 23.1 |
-| A3 | 18.8 | 30.8 |
-| B1 | 14.8 | 29.1 |
-| B2 | 11.9 | 21.7 |
-| B3 | 19.2 | 32.7 |
+| Net | Compact layout (fF) | Before the rings were closed, commit 7b92d1e (fF) | Row layout of commit e0d2a82 (fF) |
+| --- | --- | --- | --- |
+| A1 | 18.3 | 15.7 | 25.6 |
+| A2 | 13.1 | 11.7 | 23.1 |
+| A3 | 18.7 | 18.8 | 30.8 |
+| B1 | 17.0 | 14.8 | 29.1 |
+| B2 | 13.5 | 11.9 | 21.7 |
+| B3 | 19.2 | 19.2 | 32.7 |
 
-The row layout's figures are those of the committed layout of commit e0d2a82, summed the same way. Most of what is left on A1 and B1 lies in the devices' own strips and the met2 bars over the injectors and return legs, which stand on either side of stage 1. A3 and B3 also carry the buffer capacitors' bottom plates and their climb to the areas.
+The figures of the earlier layouts are those of their committed builds, summed the same way. In a scratch build with three injector units, closing the core's n-tap rings added 1.0 to 1.3 fF to each ring net, mostly as coupling to VDDC. In the build of this tree, with four units, A3 and B3 carry what they did before the rings were closed, and A1 and B1, which carry the injectors' drains, 2.2 to 2.6 fF more. Most of what is on A1 and B1 lies in the devices' own strips and the met2 bars over the injectors and return legs, which stand on either side of stage 1. A3 and B3 also carry the buffer capacitors' bottom plates and their climb to the areas.
 
 The longest routed nets, and the ring nets, by `python3 doc/figures/routes.py build/wake-rx-400` (half the perimeter of each net's met2, met3 and met4):
 
 | Net | met2 (um) | met3 (um) | met4 (um) | Total (um) |
 | --- | --- | --- | --- | --- |
-| IBIAS | 61 | 136 | 105 | 302 |
-| VBN | 18 | 111 | 118 | 246 |
-| VR | 203 | 2 | 22 | 227 |
-| G2 | 16 | 130 | 73 | 220 |
-| G1 | 16 | 115 | 71 | 203 |
+| IBIAS | 62 | 137 | 102 | 302 |
+| VBN | 18 | 113 | 119 | 249 |
+| VR | 206 | 2 | 23 | 231 |
+| G2 | 16 | 130 | 74 | 221 |
+| G1 | 16 | 115 | 72 | 203 |
 | G0 | 26 | 105 | 69 | 201 |
-| VDDC | 116 | 5 | 62 | 183 |
-| INN | 0 | 86 | 82 | 169 |
-| VBP | 26 | 94 | 45 | 165 |
-| INP | 0 | 77 | 82 | 160 |
-| B3 | 15 | 44 | 29 | 88 |
-| A3 | 14 | 44 | 29 | 87 |
-| B2 | 15 | 32 | 0 | 46 |
-| A2 | 14 | 32 | 0 | 46 |
-| A1 | 26 | 16 | 0 | 43 |
-| B1 | 25 | 16 | 0 | 41 |
+| VDDC | 120 | 5 | 62 | 186 |
+| INN | 0 | 88 | 82 | 170 |
+| VBP | 26 | 94 | 44 | 165 |
+| INP | 0 | 81 | 82 | 162 |
+| B3 | 19 | 43 | 29 | 90 |
+| A3 | 18 | 43 | 28 | 89 |
+| B2 | 19 | 34 | 0 | 53 |
+| A2 | 18 | 34 | 0 | 52 |
+| A1 | 33 | 17 | 0 | 50 |
+| B1 | 31 | 17 | 0 | 48 |
 
-The extracted netlist holds 4,477 resistors, 1,159 capacitors and 193 devices, against 7,058, 1,196 and 233 for the row layout of commit e0d2a82. The periphery's dummies are fewer and the DAC legs shorter.
+The extracted netlist holds 6,839 resistors, 1,143 capacitors and 200 devices, against 7,058, 1,196 and 233 for the row layout of commit e0d2a82. The periphery's dummies are fewer and the DAC legs shorter, and most of the resistors that the row layout did not have are in the local interconnect of the closed rings.
 
 ## Free-running frequency
 
@@ -98,16 +101,16 @@ The extracted netlist holds 4,477 resistors, 1,159 capacitors and 193 devices, a
 
 | Code | Schematic (MHz) | Extracted (MHz) | Ratio |
 | --- | --- | --- | --- |
-| 0 | 501.0 | 321.3 | 0.641 |
-| 1 | 584.3 | 375.4 | 0.642 |
-| 2 | 651.4 | 419.7 | 0.644 |
-| 3 | 707.1 | 456.1 | 0.645 |
-| 4 | 753.2 | 487.0 | 0.647 |
-| 5 | 790.8 | 512.7 | 0.648 |
-| 6 | 825.2 | 534.6 | 0.648 |
-| 7 | 855.0 | 553.4 | 0.647 |
+| 0 | 486.9 | 320.6 | 0.658 |
+| 1 | 567.1 | 374.4 | 0.660 |
+| 2 | 632.8 | 417.7 | 0.660 |
+| 3 | 686.1 | 454.1 | 0.662 |
+| 4 | 731.5 | 483.6 | 0.661 |
+| 5 | 768.5 | 508.9 | 0.662 |
+| 6 | 799.7 | 530.0 | 0.663 |
+| 7 | 829.2 | 548.5 | 0.661 |
 
-An extracted run took 38.9 CPU s and a schematic run 8.7 CPU s, the means of eight, with other jobs on the machine. In the same comparison on the row layout of commit e0d2a82 the ratio was 0.566 to 0.579.
+An extracted run took 52.2 CPU s and a schematic run 10.7 CPU s, the means of eight, with other jobs on the machine. In the same comparison on the row layout of commit e0d2a82 the ratio was 0.566 to 0.579.
 
 ## Simulation time
 
@@ -115,23 +118,32 @@ One lock run at tt, 100 mV and code 1, the length of the lock bench's final run,
 
 ## Layout checks
 
-signoff's DRC runs the kit's deck without its antenna rules, and no check of signoff's holds the guard rings, so two checks of Cedil's own read the built GDS. `.ci/run` runs the antenna check after `make` and fails when it fails.
+signoff's DRC runs the kit's deck without its antenna rules, and no check of signoff's holds the guard rings, so two checks of Cedil's own read the built GDS. `.ci/run` runs both after `make` and fails when either fails.
 
 | Check | Command | What it holds | Build of this tree |
 | --- | --- | --- | --- |
-| guard rings | `python3 -m cedil check-layout build/wake-rx-400` | every nfet diffusion lies inside a closed p+ tap loop outside the n-wells, and every n-well's diffusion inside a closed n+ tap loop within that well; the local interconnect and the met1 over each loop are closed too, and one of them carries the ring's net label, VSS or VDDC | fails on the two core n-wells |
+| guard rings | `python3 -m cedil check-layout build/wake-rx-400` | every nfet diffusion lies inside a closed p+ tap loop outside the n-wells, and every n-well's diffusion inside a closed n+ tap loop within that well; the local interconnect and the met1 over each loop are closed too, and one of them carries the ring's net label, VSS or VDDC | passes |
 | antennas | `python3 -m cedil antenna build/wake-rx-400` | Magic's `antennacheck` with the kit's sky130A.tech, after an extraction of the GDS, finds no gate over its ratio | passes |
 
-The guard-ring check (`cedil/layout/guard.py`) works on KLayout regions. A loop is a tap polygon with a hole, and a ring holds when the devices or the well's diffusion lie in that hole. A gap cut across a ring removes the hole, so a broken ring reads as an absent one. The check looks at geometry and labels only, not at the contacts between the layers. The substrate ring and the periphery's n-tap ring now carry local interconnect along every side, which took the extracted netlist from 4,477 to 4,532 resistors, and both pass. Each core n-well has its n+ tap as a strip along its outer edge only, so the check fails there and `.ci/run` does not run it yet.
+The guard-ring check (`cedil/layout/guard.py`) works on KLayout regions. A loop is a tap polygon with a hole, and a ring holds when the devices or the well's diffusion lie in that hole. A gap cut across a ring removes the hole, so a broken ring reads as an absent one. The check looks at geometry and labels only, not at the contacts between the layers. Its tests cut the substrate ring, remove every n-tap, and cut a core ring's inner side through all three layers and through its met1 alone, each in a copy of the built block.
 
-A closed ring round each core n-well was drawn and then set aside. Its inner side crossed the gap between the landing zone and the pfet row, inside the n-well, and each gate slab jumped it on a met2 strap between two vias. Both forms below passed drc, lvs and the guard-ring check, and both took the locking range at tt and 0.1 V under the specification's 15%, where this layout gives 16.49% (Lock, range and phase-noise benches of wake-rx-400, Figures).
+### Closing the core rings
 
-| Form | Wiring on A1, A3, B1 (fF) | Range at tt, 0.1 V | Band at the output (MHz) |
-| --- | --- | --- | --- |
-| slabs at full width, 0.2 um from the ring | 17.1, 20.1, 16.4 | 14.91% | 361.4 to 419.7 |
-| slabs narrowed to their via pads beside the ring, a 0.34 um inner side | 16.7, 19.8, 15.9 | 14.79% | 364.6 to 422.8 |
+Until this tree each core n-well had its n+ tap as a strip along its outer edge only, and the check failed there. A closed ring needs an inner side across the gap, and every gate slab has to jump that side on met2, since the ring's local interconnect and met1 are closed too. Four forms were drawn. All passed drc, lvs and the guard-ring check, and the three with three injector units in each pair took the locking range at tt and 0.1 V under the specification's 15%, where the open rings gave 16.49% (CI run of commit 7b92d1e).
 
-Both ranges are from `python3 -m cedil bench range` at code 2, the first under `signoff sim` and the second in a scratch folder, on the extracted netlists of the two layouts. In the narrowed form the first points outside the band failed on drift, 0.0077 of an output period at 363.8 MHz and 0.0052 at 423.6 MHz against the lock test's 0.005, so each edge is where the lock takes longer than the 100 ns that the range bench allows. Most of the added wiring was coupling to VDDC. Narrowing the slabs took off about 0.4 fF of it but not the loss of range, so the ring nets' wiring alone does not explain that loss, and its cause is not known yet. In the narrowed form the ring nets each carry 1.0 to 1.2 fF more than in this layout, GP7 1.0 fF more, and the buffer's XA, XB, OA and OB 0.7 fF more each.
+| Form | Injector units | Wiring on A1, A3, B1 (fF) | Range at tt, 0.1 V | Band at the output (MHz) |
+| --- | --- | --- | --- | --- |
+| open rings, commit 7b92d1e | 3 | 15.7, 18.8, 14.8 | 16.49% | 359.1 to 423.6 |
+| slabs at full width beside the ring | 3 | 17.1, 20.1, 16.4 | 14.91% | 361.4 to 419.7 |
+| slabs narrowed to their via pads beside the ring, the inner side 0.8 um beyond the pfet landing zone's centre | 3 | 16.7, 19.8, 15.9 | 14.79% | 364.6 to 422.8 |
+| the inner side 0.34 um beyond that centre, the lower via at it | 3 | 16.8, 19.8, 16.0 | 14.82% | 363.8 to 422.0 |
+| the same with four units, this tree | 4 | 18.3, 18.7, 17.0 | 20.32% | 342.5 to 420.0 |
+
+The closed-ring ranges come from `python3 -m cedil bench range` at code 2 on the extracted netlists, in scratch folders before CI.
+
+The added wiring does not explain the loss. Adding 1.5 fF from each ring net to VDDC in the netlist of commit 7b92d1e lowered the band by about 10 MHz and the range only to 15.95%, whereas the closed rings left the band's centre where it was. The lock runs showed the cause. At tt, 0.1 V and code 2 the core drew 163.8 uA with the open rings and 168.6 uA with closed ones, and 169.0 uA with the open rings once every resistor of VDDC's wiring in their netlist was set to 1 mOhm. The open rings' VDDC wiring therefore dropped enough to cut the DAC's current by 3%. The closed ring's local interconnect and met1 lower that resistance, so the rings run at more current at the same code, and the injection ratio and the range fall with it.
+
+The range was therefore restored by the sizer rather than the layout. Its design margin on the specification's range was 4/3, and the model gave 25.2% at tt and 0.1 V for three units, where the extracted block with closed rings measured 14.8%. The margin is now 1.7, which takes each injector pair to four units and each return leg with it (Sizer of wake-rx-400, The design). The stronger injection also took LOP's duty at 200 mV further from half, to 58.0% at ss_cold in a signoff run of a scratch build before CI, where three units gave 55.7%. That row stays in `signoff/pending`.
 
 The antenna check (`cedil/layout/antenna.py`) runs Magic on the GDS with the kit's magicrc, extracts the top cell and runs `antennacheck` in its debug mode, the only mode that lists the violations. It fails unless Magic's own lines show that the extraction and the check ran to their end, every line in the check's section belongs to a violation, and Magic's count of feedback marks agrees with the violations listed. On the metal4 plane the kit's rule counts the metal's sidewall, perimeter times 0.845 um, over the gate area. For the written test layout, a 0.15 um by 1 um gate on a 100 um met4 wire 0.5 um wide, that is 2 x 100.5 x 0.845 / 0.15 = 1132 by hand, and Magic reports 1132.6 against its limit of 400. An earlier scratch run of the first-cut sizes failed MIN5 and MIN6 on metal4 at 430 to 450, and the compact layout passes with no mend. In a scratch run with every limit of a copy of the tech file set to 1, so that each gate's ratio is printed, the largest was 96.2 on metal4, at the NMOS injectors, and 40.0 at the PMOS injectors.
 
@@ -145,5 +157,4 @@ Two planted faults of the layout generator are `[[fault]]` entries of `signoff/w
 ## Misses
 
 - **Targets.** The free-running share, the wiring and the area miss their targets, as in the section Targets.
-- **Guard rings.** Each core n-well has its n+ strip along the outer edge only, and the guard-ring check fails there (pending row `cedil:guard-ring-check`). The closed rings that were tried cost the locking range, as in the section Layout checks.
 - **Narrow DAC legs.** A leg of fewer than four fingers has one piece a finger, so its centroid lies off the centre line. The larger sizes of `tests/test_layout.py` make a block of 10,093 um2, a listed miss there.

@@ -19,15 +19,15 @@ The sizer works at tt for the laid-out block, so each ring node carries the wiri
 
 1. **Ring.** Each stage is drawn from devices of the tables' 2 um reference width (`m` of them in parallel), nfet at 0.15 um and pfet at the specification's 0.35 um. The pfet count balances the two devices' current at VGS = 0.75 VDDC. The nfet count is the smallest whose node capacitance, gate plus drain, reaches 1.5 times the smallest wiring estimate (`RING_SHARE`). The latches are a sixth of the ring (`LATCH_SHARE`).
 2. **Operating point.** VR is where the two rings draw what the DAC and the DC paths give them. A ring stage draws `RING_DRIVE` (0.6) of its driver's on-current at VGS = VR, and the frequency is the current over the charge per period, `RING_CHARGE_FACTOR` (1.34) times the six nodes' C VR. Node capacitance is the charge-averaged Cgg of the next stage and latch from the tables, drain capacitance of 0.71 fF/um (nfet) and 0.51 fF/um (pfet), the injectors and return legs on A1 and B1, the buffer's coupling capacitor in series with its gate on A3 and B3, and the wiring.
-3. **Injectors.** Each pair's current over one input period is read from the tables at the replica's bias, with the drain at its node's mean voltage. Only `INJECTOR_SATURATION` (0.3) of the rise of the mean and of the second harmonic counts, because the drain sits near ground for half of each output period. Following Section 2.1 of "A 17.8–34.8 GHz (64.6%) locking range current-reuse injection-locked frequency multiplier with dual injection technique", sin(alpha_max) = 2 gm,inj V_in / I_so, with gm,inj the pairs' mean second harmonic per volt, the factor 2 for the dual injection, and I_so the ring driver's mean on-current at VR. The range is 2 alpha_max / `RING_PHASE_SLOPE` (0.72), at most the doubler's 66.7%. The sizer takes the fewest NMOS units that reach 4/3 of the specified 15% at 100 mV, and stops earlier if 200 mV passes the Adler-type limit or if the VDDC current at tt and 200 mV passes the 250 uA budget.
+3. **Injectors.** Each pair's current over one input period is read from the tables at the replica's bias, with the drain at its node's mean voltage. Only `INJECTOR_SATURATION` (0.3) of the rise of the mean and of the second harmonic counts, because the drain sits near ground for half of each output period. Following Section 2.1 of "A 17.8–34.8 GHz (64.6%) locking range current-reuse injection-locked frequency multiplier with dual injection technique", sin(alpha_max) = 2 gm,inj V_in / I_so, with gm,inj the pairs' mean second harmonic per volt, the factor 2 for the dual injection, and I_so the ring driver's mean on-current at VR. The range is 2 alpha_max / `RING_PHASE_SLOPE` (0.72), at most the doubler's 66.7%. The sizer takes the fewest NMOS units that reach 1.7 times the specified 15% at 100 mV (`DESIGN_MARGIN`), and stops earlier if 200 mV passes the Adler-type limit or if the VDDC current at tt and 200 mV passes the 250 uA budget.
 4. **Return legs.** MDCA mirrors the reference diode and MDCB the NMOS replica, each in whole units, at the quiescent current of the pair that it serves.
 5. **DAC.** For each corner and amplitude the sizer finds the DAC width that puts the free-running centre at 400 MHz. Base and unit are set so that codes 0 to 7 span all eighteen, and where some base and unit allow it, so that every step lies within 60% of the smallest locking range at 100 mV (section Trim steps).
 6. **Buffers.** The second inverter slews the 35 fF LO load in a tenth of a period, and the first drives the second with a taper of about three.
 7. **Lock time.** The lock bench starts the injection 20 ns after power-up, while the NMOS injectors' bias is still coming up. The predicted lock time runs from that enable until the phase that the bias's shortfall holds and the Adler settling of the starting phase together lie within the lock test's drift. The section Lock time gives the model and its runs.
 
-The wiring estimate per ring net comes from the "rc" extraction of the compact layout of these sizes (Layout of wake-rx-400), summed by `python3 -m cedil wiring`. The earlier row layout's figures are beside it.
+The wiring estimate per ring net comes from the "rc" extraction of the compact layout of commit 7b92d1e, whose core n-tap rings were still open and whose injectors had three units (Layout of wake-rx-400, Wiring), summed by `python3 -m cedil wiring`. The earlier row layout's figures are beside it.
 
-| Net | Compact layout (fF) | Row layout of commit 83f73b7 (fF) |
+| Net | Compact layout of commit 7b92d1e (fF) | Row layout of commit 83f73b7 (fF) |
 | --- | --- | --- |
 | A1 | 15.7 | 26.1 |
 | A2 | 11.7 | 23.7 |
@@ -35,6 +35,8 @@ The wiring estimate per ring net comes from the "rc" extraction of the compact l
 | B1 | 14.8 | 29.6 |
 | B2 | 11.9 | 22.2 |
 | B3 | 16.7 | 33.2 |
+
+The layout of this tree carries 13.1 to 19.2 fF, up to 2.6 fF more than the estimate. With those figures `RING_SHARE` would take the rings to three nfet and five pfet units and the top code to 319 uA at tt and 200 mV, so the estimate was kept and the rings stay as they were measured.
 
 `RING_SHARE` was three quarters until the compact layout. With that share and the compact layout's wiring the sizer gave rings of one nfet and two pfet units, and the extracted block free-ran at 59% of its schematic's frequency at every code (`python3 -m cedil free-running` on that build). At 1.5 the rings are as before and the model gives 67%. At 2 it gives 74%, but 208 uA at tt and 100 mV.
 
@@ -46,16 +48,18 @@ Four constants are set from runs rather than derived, and each is named in the c
 | --- | --- |
 | ring | nfet 2 x 2 um / 0.15 um, pfet 3 x 2 um / 0.35 um |
 | latch | nfet 0.67 um / 0.15 um, pfet 1 um / 0.35 um |
-| NMOS injectors and replica | 3 x 2 um and 1 x 2 um / 0.15 um, 15 uA each at rest |
-| PMOS injectors and replica | 3 x 2 um and 2 x 2 um / 0.35 um, 7.5 uA each at rest |
-| return legs | MDCA 6 x 2 um / 0.5 um, MDCB 3 x 2 um / 0.15 um |
+| NMOS injectors and replica | 4 x 2 um and 1 x 2 um / 0.15 um, 20 uA each at rest |
+| PMOS injectors and replica | 4 x 2 um and 2 x 2 um / 0.35 um, 10 uA each at rest |
+| return legs | MDCA 8 x 2 um / 0.5 um, MDCB 4 x 2 um / 0.15 um |
 | DAC | reference 2 um / 0.5 um, base 19 x 2 um, unit 6 x 2 um |
 | trim switches | nfet 2 um / 0.15 um, pfet 2 um / 0.35 um |
 | buffers | first nfet 2 um, pfet 4 x 2 um; second nfet 2 um, pfet 4 x 2 um; bias resistor 20 um res_xhigh_po, about 114 kOhm |
 
 By the tables the PMOS pair gives about a quarter of the NMOS pair's second harmonic at the same quiescent current, so matching the two, as finding 9 of the plan's review asks, would take several times the NMOS pair's current. The PMOS pair runs at half the NMOS pair's current instead (`PMOS_SHARE`), and the model counts both pairs' second harmonics. The dual-injection factor of 2 is therefore applied to their mean, which is the sum of the two.
 
-`predicted.json` records the sizer's notes. For this design they are that no DAC of whole units covers every corner within the trim's step rule (section Trim steps), and that the top code draws 260 uA at tt and 200 mV, above the plan's 230 uA. The laid-out prediction at tt is 25.18% at 100 mV at code 1, drawing 160.68 uA, and 185.78 uA at 200 mV at code 2.
+`predicted.json` records the sizer's notes. For this design they are that no DAC of whole units covers every corner within the trim's step rule (section Trim steps), and that the top code draws 279 uA at tt and 200 mV, above the plan's 230 uA. The laid-out prediction at tt is 32.84% at 100 mV at code 1, drawing 176.55 uA, and 221.45 uA at 200 mV at code 3.
+
+Until this tree the margin was 4/3, and the sizer took three units of each pair, for which the model gave 25.18% at 100 mV. The extracted block of those sizes measured 16.49% with the core's n-tap rings open (CI run of commit 7b92d1e) and 14.82% with them closed, in a range run of a scratch build (Layout of wake-rx-400, Closing the core rings). The margin of 1.7 covers that shortfall and takes each pair to four units.
 
 ## Rules set by the lock bench
 
@@ -132,26 +136,24 @@ in Lock and range benches of wake-rx-400, section Figures.
 
 | Figure | Predicted | Simulated | Error |
 | --- | --- | --- | --- |
-| free-running, code 0 (MHz) | 621.5 | 536.1 | +16% |
-| free-running, code 1 (MHz) | 710.1 | 622.7 | +14% |
-| free-running, code 2 (MHz) | 783.1 | 687.5 | +14% |
-| free-running, code 3 (MHz) | 844.5 | 737.5 | +15% |
-| free-running, code 4 (MHz) | 895.0 | 777.9 | +15% |
-| free-running, code 5 (MHz) | 938.4 | 809.9 | +16% |
-| free-running, code 6 (MHz) | 974.2 | 836.5 | +16% |
-| free-running, code 7 (MHz) | 1005.8 | 858.7 | +17% |
-| 0.1 V, code 0, locking range (%) | 21.7 | 23.9 | -9% |
-| 0.1 V, code 0, band centre (MHz) | 603.2 | 501.8 | +20% |
-| 0.1 V, code 0, VDDC current (uA) | 179.1 | 172.6 | +4% |
-| 0.1 V, top code, VDDC current (uA) | 296.6 | 270.6 | +10% |
-| 0.1 V, code 0, lock time (ns) | 16.9 | 59.8 | -72% |
-| 0.2 V, code 0, locking range (%) | 66.7 | 52.7 | +26% |
-| 0.2 V, code 0, band centre (MHz) | 543.9 | 464.1 | +17% |
-| 0.2 V, code 0, VDDC current (uA) | 185.8 | 183.1 | +1% |
-| 0.2 V, top code, VDDC current (uA) | 310.5 | 283.6 | +9% |
-| 0.2 V, code 0, lock time (ns) | 5.5 | 60.3 | -91% |
-
-The lock-time rows above were predicted by the former model, ln(100) Adler time constants at 400 MHz. The section Lock time holds the present model against the runs.
+| free-running, code 0 (MHz) | 518.5 | 486.9 | +6% |
+| free-running, code 1 (MHz) | 599.1 | 567.1 | +6% |
+| free-running, code 2 (MHz) | 670.5 | 632.8 | +6% |
+| free-running, code 3 (MHz) | 732.5 | 686.1 | +7% |
+| free-running, code 4 (MHz) | 788.2 | 731.5 | +8% |
+| free-running, code 5 (MHz) | 836.6 | 768.5 | +9% |
+| free-running, code 6 (MHz) | 880.6 | 799.7 | +10% |
+| free-running, code 7 (MHz) | 918.1 | 829.2 | +11% |
+| 0.1 V, code 0, locking range (%) | 39.5 | 39.0 | +1% |
+| 0.1 V, code 0, band centre (MHz) | 489.8 | 418.6 | +17% |
+| 0.1 V, code 0, VDDC current (uA) | 156.7 | 152.8 | +3% |
+| 0.1 V, top code, VDDC current (uA) | 264.7 | 242.4 | +9% |
+| 0.1 V, code 0, lock time (ns) | 67.8 | 62.1 | +9% |
+| 0.2 V, code 0, locking range (%) | 66.7 | 34.5 | +93% |
+| 0.2 V, code 0, band centre (MHz) | 393.9 | 426.6 | -8% |
+| 0.2 V, code 0, VDDC current (uA) | 163.7 | 163.6 | +0% |
+| 0.2 V, top code, VDDC current (uA) | 278.8 | 257.5 | +8% |
+| 0.2 V, code 0, lock time (ns) | 65.5 | 65.6 | -0% |
 
 `tests/test_predictions.py` holds these in CI with the tolerances below, each tight enough to catch a factor of 2. It also builds the second specification and holds its free-running frequencies and its range at 100 mV.
 
@@ -274,23 +276,23 @@ For wake-rx-400 none holds. The table gives the worst step at each corner for th
 
 | Corner | Codes | Amplitude (V) | Step (%) | Range at 0.1 V (%) |
 | --- | --- | --- | --- | --- |
-| tt | 0 to 1 | 0.2 | 22.5 | 25.18 |
-| ss_cold | 0 to 1 | 0.2 | 27.2 | 29.89 |
-| ss_hot | 0 to 1 | 0.2 | 20.4 | 18.86 |
-| ff_cold | 0 to 1 | 0.2 | 22.9 | 32.62 |
-| ff_hot | 0 to 1 | 0.2 | 18.7 | 18.86 |
-| sf_cold | 0 to 1 | 0.2 | 29.8 | 36.28 |
-| sf_hot | 0 to 1 | 0.2 | 22.7 | 20.25 |
-| fs_cold | 0 to 1 | 0.2 | 19.4 | 25.99 |
-| fs_hot | 0 to 1 | 0.2 | 15.9 | 16.80 |
+| tt | 0 to 1 | 0.2 | 22.9 | 32.84 |
+| ss_cold | 0 to 1 | 0.2 | 29.6 | 36.18 |
+| ss_hot | 0 to 1 | 0.2 | 20.8 | 22.35 |
+| ff_cold | 0 to 1 | 0.2 | 22.9 | 41.61 |
+| ff_hot | 0 to 1 | 0.2 | 18.1 | 24.09 |
+| sf_cold | 0 to 1 | 0.2 | 32.2 | 48.03 |
+| sf_hot | 0 to 1 | 0.2 | 23.1 | 26.66 |
+| fs_cold | 0 to 1 | 0.2 | 19.4 | 33.82 |
+| fs_hot | 0 to 1 | 0.2 | 15.4 | 21.62 |
 
-The limit is 60% of the 16.80% at fs_hot, 10.08%, and every corner's worst step exceeds it. The widest, 29.8% at sf_cold and 0.2 V, is 3.0 times the limit. The base can be no wider than the narrowest width needed, at ff_hot and 0.1 V, and seven units must reach the widest, at ss_cold and 0.2 V, so the first step adds at least a quarter of the base's width. At sf_cold and 0.2 V the frequency rises almost in proportion. The rule is held on the sizer's figures in `tests/test_trim.py` as a listed miss.
+The limit is 60% of the 21.62% at fs_hot, 12.97%, and every corner's worst step exceeds it. The widest, 32.2% at sf_cold and 0.2 V, is 2.5 times the limit. The base can be no wider than the narrowest width needed, at ff_hot and 0.1 V, and seven units must reach the widest, at ss_cold and 0.2 V, so the first step adds at least a quarter of the base's width. At sf_cold and 0.2 V the frequency rises almost in proportion. The rule is held on the sizer's figures in `tests/test_trim.py` as a listed miss.
 
 ## Misses
 
 - **Lock time.** The model holds the design's schematic within 13% (section Lock time), but it leaves out two things whose errors offset in this design. It counts the NMOS pair alone, although the PMOS pair's bias follows VBN through the sink and comes up later. It also takes the charge model's sensitivity for the NMOS pair's shortfall. In scratch free-running runs of the schematic at code 0, 6 uA drawn from A1 moved the rings from 630.4 to 620.8 MHz (-1.5%), 6 uA pushed into B1 moved them to 637.9 MHz (+1.2%), and 6 uA drawn from VR to 612.1 MHz (-2.9%), where the charge model gives about 5%. With R5 to R8 at 5 um the NMOS side settles sooner, the PMOS side sets the end of the lock, and the model falls 18 to 19% short. With the bias settled before the injection starts, the Adler settling alone took 19.6 ns at 0.1 V and 11.0 ns at 0.2 V, where the model gives 9.1 and 3.5 ns. At 0.1 V that run's band reached from 265.0 to 321.1 MHz at the input, 19.2% against the 22.7% predicted, and the test's input of 305.4 MHz lay 44% of the half band above its centre, which slows the settling.
-- **Free-running frequency.** The model runs 14% to 17% fast on the schematic, because its constants were set with wiring on each node. The band centre inherits the error.
-- **200 mV range.** The model gives 66.7% and 64.9% at 200 mV, where the runs gave 52.7% on the schematic and 49.1% on the extracted netlist. The injection ratio there is 0.23 to 0.36, outside the small-angle regime in which the linear phase slope was set. Since the buffer's bias resistor became 114 kOhm (section Output buffer), the schematic locks over 31.1% at 200 mV in the prediction test, outside its 40% tolerance. The old 22 kOhm resistor, driven from the inverter's output, loaded A3 and B3 with a loss that widened the band, and the model has no term for it. The 200 mV case is a listed miss in `tests/test_predictions.py`.
+- **Free-running frequency.** The model runs 6% to 11% fast on the schematic (section Predictions against ngspice), because its constants were set with wiring on each node. The band centre inherits the error.
+- **200 mV range.** The model gives the doubler's ceiling, 66.7%, at 200 mV, where the schematic of this tree locks over 34.5% (section Predictions against ngspice). The injection ratio there is 0.43 to 0.76, outside the small-angle regime in which the linear phase slope was set. Since the buffer's bias resistor became 114 kOhm (section Output buffer), the schematic's band at 200 mV lies outside the prediction test's 40% tolerance. The old 22 kOhm resistor, driven from the inverter's output, loaded A3 and B3 with a loss that widened the band, and the model has no term for it. The 200 mV case is a listed miss in `tests/test_predictions.py`.
 - **PMOS pair.** Its second harmonic is about a quarter of the NMOS pair's, against finding 9 of the plan's review.
 - **Corners and mismatch.** The predictions are for tt only. The DAC's coverage of the other corners rests on the model, which was not checked there. The binary legs give unequal steps in frequency, and the lowest, which the fast corners use, breaks the plan's step rule at every corner (section Trim steps). The rule that some code lies within a third of the range of 400 MHz may therefore fail at ff.
 
@@ -303,7 +305,7 @@ amplitude the locking range `lock_pct` must reach `targets.locking_range`, and t
 current at the locking code `core_ua_locking` must stay within
 `targets.core_current_budget`. For wake-rx-400 with a 39.3% range target
 (`tests/cases/targets-range-above-prediction.yaml`) the build prints the rows below. The
-sizer adds injector units towards 4/3 of the target until the current budget stops it.
+sizer adds injector units towards 1.7 times the target until the current budget stops it.
 
 | Field | Amplitude | Laid-out figure | Target | Predicted | Result |
 | --- | --- | --- | --- | --- | --- |
@@ -332,12 +334,12 @@ The specification reader refuses a supply above the top of the tables' voltage g
 checks are on the model. A block that passes them can still miss at sign-off, as the
 extracted range at 100 mV does in the section Targets.
 
-The planted fault `no-dual-injection-factor` makes the sizer predict about 9% at 100 mV for
-the laid-out block, so the committed specification would now stop before the netlist that
-the fault's prediction test simulates. signoff builds that fault from
+The planted fault `no-dual-injection-factor` halves the predicted range, to 16.39% at 100 mV
+for the laid-out block of the committed sizes, and against the committed specification the
+patched sizer would draw five injector units instead of four. signoff builds that fault from
 `tests/cases/fault-no-dual-injection-factor.yaml`, the same specification with an 8% range
-target, which gives the same sizes. In a scratch copy the prediction test then read 23.4%
-on the schematic against 11.4% predicted and failed as intended.
+target, which gives the committed sizes. In a scratch copy the prediction test then read
+37.1% on the schematic against 19.7% predicted and failed as intended.
 
 ## Second specification
 
