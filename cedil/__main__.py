@@ -236,7 +236,7 @@ def main(argv: list[str] | None = None) -> int:
     build_parser.add_argument("spec", metavar="SPEC.yaml")
     build_parser.set_defaults(run=build)
 
-    smoke_parser = commands.add_parser("smoke", help="one transient of the extracted block at tt")
+    smoke_parser = commands.add_parser("smoke", help="one lock run of the extracted block at tt")
     smoke_parser.add_argument("folder", metavar="BUILD_FOLDER")
     smoke_parser.set_defaults(run=smoke)
 

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from cedil import ngspice
+from cedil import kit, ngspice
 from cedil.circuit import NFET, PFET
 
 FORMAT = "cedil-gmid-1"
@@ -35,14 +35,11 @@ LENGTHS = {
     PFET: (0.35, 0.375, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0),
 }
 
-# source-referred magnitudes, VSG and VSD for the pfet
+# source-referred magnitudes, VSG and VSD for the pfet, up to the kit's highest supply
 VGS_STEP = 0.025
 VDS_STEP = 0.01
-VGS = tuple(round(VGS_STEP * k, 3) for k in range(0, 49))
-VDS = tuple(round(VDS_STEP * k, 3) for k in range(1, 121))
-
-# The sizer reads devices at VGS and VDS up to each supply, so no supply may pass the grids' top.
-HIGHEST_SUPPLY = min(VGS[-1], VDS[-1])
+VGS = tuple(round(VGS_STEP * k, 3) for k in range(0, round(kit.HIGHEST_SUPPLY / VGS_STEP) + 1))
+VDS = tuple(round(VDS_STEP * k, 3) for k in range(1, round(kit.HIGHEST_SUPPLY / VDS_STEP) + 1))
 
 QUANTITIES = ("id", "gm", "gds", "cgg")
 

@@ -3,6 +3,10 @@
 import os
 from pathlib import Path
 
+# Top of the gm/ID tables' VGS and VDS grids, so the highest supply at which the sizer can
+# read a device
+HIGHEST_SUPPLY = 1.2  # V
+
 
 def name() -> str:
     return os.environ.get("PDK", "sky130A")

@@ -16,7 +16,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from cedil import gmid
+from cedil import gmid, kit
 from cedil.benches.lock import ENABLE
 from cedil.benches.waveform import DRIFT_LIMIT
 from cedil.equations import injection
@@ -52,6 +52,14 @@ RING_DRIVE = 0.6
 # first-order stages at 60 degrees each would give 3 sqrt(3) / 4, about 1.30. The value
 # here is set from the locking range of the calibration design at 100 mV (doc/sizer.md).
 RING_PHASE_SLOPE = 0.72
+
+# On the schematics the band stops growing at about 100 mV on each input. At 200 mV its
+# edges are set by the rings' own failures rather than by a phase slip: A and B leave
+# antiphase at the low edge, and one line toggles at the input frequency at the high edge.
+# No term of the circuit was found for where that happens, so the limit is the wider band
+# that the second specification's schematic locked over, at 100 or 200 mV (Sizer of
+# wake-rx-400, Range at large injection).
+BAND_LIMIT = 0.42
 
 MIM_DENSITY = 2e-15  # F/um2 of cap_mim_m3_1
 MIRROR_LENGTH = 0.5
@@ -127,7 +135,7 @@ def lookup(device: str, corner: str, quantity: str, length: float, vgs: float, v
 
 def diode_voltage(device: str, corner: str, length: float, current_per_um: float, tables) -> float:
     """VGS of a diode-connected device carrying this current per micron."""
-    low, high = 0.05, gmid.HIGHEST_SUPPLY
+    low, high = 0.05, kit.HIGHEST_SUPPLY
     for _ in range(60):
         middle = (low + high) / 2
         if lookup(device, corner, "id", length, middle, middle, tables) < current_per_um:
@@ -248,7 +256,7 @@ def pair_harmonics(device: str, corner: str, size: Fet, bias_voltage: float, amp
     samples = 256
     angles = np.linspace(0, 2 * np.pi, samples, endpoint=False)
     swing = amplitude * np.cos(angles)
-    gates = np.clip(np.concatenate([bias_voltage + swing, bias_voltage - swing]), 0.0, gmid.HIGHEST_SUPPLY)
+    gates = np.clip(np.concatenate([bias_voltage + swing, bias_voltage - swing]), 0.0, kit.HIGHEST_SUPPLY)
     currents = width(size) * np.asarray(gmid.lookup(device, corner, "id", size.l, gates, vds, folder=tables))
     spectrum = np.fft.rfft(currents[:samples] + currents[samples:]) / samples
     resting = 2 * width(size) * float(gmid.lookup(device, corner, "id", size.l, bias_voltage, vds, folder=tables))
@@ -311,10 +319,9 @@ def oscillation_current(sizes: Sizes, corner: str, vr: float, wiring: dict, tabl
 
 
 def range_from_angle(angle: float) -> float:
-    """Locking range, as a fraction of the centre, that a phase of +-angle buys the ring.
-
-    No doubler locks over more than its ceiling, so the range stops there."""
-    return min(2 * angle / RING_PHASE_SLOPE, doubler_ceiling())
+    """Locking range, as a fraction of the centre, that a phase of +-angle buys the ring,
+    up to the band limit."""
+    return min(2 * angle / RING_PHASE_SLOPE, BAND_LIMIT)
 
 
 @dataclass

@@ -1,10 +1,10 @@
-"""One power-up transient of the extracted doubler at tt, the first timing of the CI budget."""
+"""One lock run of the extracted doubler at tt, the first timing of the CI budget."""
 
 import json
 import subprocess
 from pathlib import Path
 
-from cedil.benches import transient
+from cedil.benches import lock
 
 VINJ = 0.1
 CONFIG = "signoff/wake-rx-400.toml"
@@ -35,7 +35,7 @@ def locking_code(folder: Path) -> int:
 def run(folder: Path) -> dict:
     code = locking_code(folder)
     netlist = extract()
-    result = transient.run(netlist, folder / "smoke", code=code, vinj=VINJ)
+    result = lock.run(netlist, folder / "smoke", code=code, vinj=VINJ)
     figures = {key: float(value) for key, value in result.figures().items()}
     figures.update(code=code, vinj=VINJ, netlist=str(netlist), lock_reason=result.lock.reason)
     (folder / "smoke.json").write_text(json.dumps(figures, indent=1) + "\n")

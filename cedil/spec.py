@@ -15,6 +15,8 @@ from pathlib import Path
 
 import yaml
 
+from cedil import kit
+
 KIT = "sky130"
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -287,12 +289,9 @@ def _convert(text: str, unit: str) -> Decimal | None:
 
 
 def _supply(path: str, value) -> Decimal:
-    # imported here, since gmid imports this module through circuit and sizes
-    from cedil.gmid import HIGHEST_SUPPLY
-
     amount = _quantity(path, value, "V", at_least="0.5 V")
-    if amount > _convert(f"{HIGHEST_SUPPLY:g} V", "V"):
-        raise SpecError(path, f"{value} is above {HIGHEST_SUPPLY:g} V, the top of the gm/ID tables' VGS and VDS")
+    if amount > _convert(f"{kit.HIGHEST_SUPPLY:g} V", "V"):
+        raise SpecError(path, f"{value} is above {kit.HIGHEST_SUPPLY:g} V, the top of the gm/ID tables' VGS and VDS")
     return amount
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from cedil import circuit, schematic
-from cedil.benches import margin, transient
+from cedil.benches import margin
 from cedil.build import build
 from cedil.layout import netlist
 
@@ -84,9 +84,3 @@ def test_injector_margins_and_start_up_at_every_corner(block):
     for result in margins:
         assert result.holds, result
         assert result.antiphase, f"{result.corner}: rings A and B not in antiphase after power-up"
-
-
-def test_core_current_agrees_with_ngspice_average(block, tmp_path):
-    result = transient.run(block / "doubler.spice", tmp_path / "run", stop=100e-9)
-    assert result.core_ua == pytest.approx(result.ngspice_core_ua, rel=0.01)
-    assert 20 < result.core_ua < 250

@@ -36,7 +36,8 @@ def result(locked, code=3, output_mhz=400.0, spur=-40.0):
     good = waveform.Lock(locked, "held" if locked else "phase drifts by 0.0100 of an output period")
     return lock.Result(locked=locked, output_mhz=output_mhz, ring_mhz=output_mhz, core_ua=200.0 + code,
                        tlock_ns=60.0 if locked else math.nan, spur_dbc=spur if locked else math.nan,
-                       duty_lop=0.49, duty_lon=0.52, vr=0.85, cpu_seconds=40.0, lock=good, antiphase=True)
+                       duty_lop=0.49, duty_lon=0.52, vr=0.85, vbn=0.6, vbp=0.4,
+                       levels={"lop": (0.0625, 0.9375), "lon": (0.03125, 0.96875)}, cpu_seconds=40.0, lock=good, antiphase=True)
 
 
 def test_setting_reads_signoffs_environment(tmp_path):
@@ -102,7 +103,14 @@ def test_lock_bench_prints_the_figures_of_the_run_that_locked(tmp_path, monkeypa
     figures = command.lock_bench(setting, SPEC, predicted(tmp_path))
     assert [code for code, _ in calls] == [7, 5]
     assert figures == [("runs", 2), ("cpu_s", 80.0), ("locked", 1), ("code", 5), ("core_ua", 205.0),
-                       ("spur_dbc", -40.0), ("tlock_ns", 60.0), ("duty_pct", 49.0), ("duty_pct", 52.0)]
+                       ("spur_dbc", -40.0), ("tlock_ns", 60.0), ("duty_pct", 49.0), ("duty_pct", 52.0),
+                       ("rail_gap_pct", 6.25), ("rail_gap_pct", 6.25), ("rail_gap_pct", 3.125),
+                       ("rail_gap_pct", 3.125)]
+
+
+def test_rail_gaps_are_shares_of_the_supply_low_then_high_and_lop_first():
+    # LOP 0.0625 and 0.9375 V, LON 0.03125 and 0.96875 V, on a 2 V supply
+    assert command.rail_gaps(result(True), 2.0) == [3.125, 53.125, 1.5625, 51.5625]
 
 
 def test_a_corner_where_no_code_locks_prints_locked_zero_and_no_lock_figures(tmp_path, monkeypatch, capsys):

@@ -462,3 +462,8 @@ def test_a_garbled_sweep_output_is_refused():
         gmid.parse(sweep_output(NFET, 3).replace("e-06", "e-0x", 1), NFET, "tt")
     with pytest.raises(gmid.TableError, match="the columns are not the deck's vectors"):
         gmid.parse("", NFET, "tt")
+
+
+def test_the_grids_reach_the_kit_supply():
+    assert gmid.VGS[-1] == gmid.VDS[-1] == kit.HIGHEST_SUPPLY
+    assert len(gmid.VGS) == 49 and len(gmid.VDS) == 120

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from cedil import ngspice
-from cedil.benches import lock, transient
+from cedil.benches import lock, waveform
 from cedil.benches.waveform import WaveformError, crossings
 from cedil.build import build
 
@@ -66,6 +66,8 @@ def written_waves(last_free_edge, lop_duty=0.3, rings_antiphase=True):
         "xdut.a3": a3,
         "xdut.b3": 1 - a3,
         "xdut.vr": np.where(time < 100e-9, 0.7, 0.8),
+        "xdut.vbn": np.full_like(time, 0.6),
+        "xdut.vbp": np.full_like(time, 0.4),
         "i(vddc)": np.where(time < 100e-9, -100e-6, -200e-6),
     }
 
@@ -193,30 +195,28 @@ def line_cases():
     clean = waves["lop"]
     phase = output_phase(time, BOUNDARY - 1e-12)
     return time, waves, {
-        # 0.6 to 1.0 V, so LOP - LON still crosses zero twice an input period
-        "stuck high": (0.6 + 0.4 * clean, False),
-        # one rising edge an input period, between 0.2 and 0.8 V
-        "at 200 MHz": (0.5 + 0.3 * np.sin(np.pi * phase), False),
-        "30% duty": (line(phase, 0.3), True),
-        "clean": (clean, True),
+        # 0.3 to 1.0 V, so LOP - LON still swings from -0.7 to +1.0 V twice an input period
+        "stuck high": (0.3 + 0.7 * clean, "LOP: no rising crossing in the window"),
+        # one rising edge an input period, between 0.2 and 0.8 V, which LOP - LON shows too
+        "at 200 MHz": (0.5 + 0.3 * np.sin(np.pi * phase), "16 rising crossings in 16 input periods"),
+        "30% duty": (line(phase, 0.3), ""),
+        "clean": (clean, ""),
     }
 
 
 @pytest.mark.parametrize("case", ["stuck high", "at 200 MHz", "30% duty", "clean"])
 def test_each_line_is_judged_on_its_own(tmp_path, case):
     time, waves, cases = line_cases()
-    lop, locks = cases[case]
+    lop, reason = cases[case]
     result = lock.analyse(write_waves(tmp_path, *one_line(time, waves, lop)), 200e6, STOP, ENABLE, 0.0)
-    assert result.locked == locks, result.lock.reason
-    if locks:
-        assert result.tlock_ns == pytest.approx(10.0, abs=1e-6)
-    else:
-        assert result.lock.reason.startswith("LOP:")
+    assert result.locked == (not reason), result.lock.reason
+    if reason:
+        assert result.lock.reason.startswith(reason)
         assert math.isnan(result.tlock_ns)
+    else:
+        assert result.tlock_ns == pytest.approx(10.0, abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="the lock test counts a line's crossings of mid-supply and not its swing, "
-                   "so a line that switches between 0.45 and 0.55 V reads locked")
 def test_a_line_with_a_tenth_of_the_supply_for_its_swing_reads_unlocked(tmp_path):
     time, waves, cases = line_cases()
     lop = 0.5 + 0.1 * (cases["clean"][0] - 0.5)
@@ -228,8 +228,76 @@ def test_a_stuck_line_passes_the_difference_alone(tmp_path):
     """The stuck line's run meets the test of LOP - LON, so only the line's own count fails it."""
     time, waves, cases = line_cases()
     lop = cases["stuck high"][0]
-    edges = crossings(time, lop - waves["lon"], 0.0)
-    assert lock.waveform.judge_lock(edges, PERIOD, STOP - 16 * PERIOD, STOP).locked
+    edges = waveform.swing_crossings(time, lop - waves["lon"], -0.5, 0.5)
+    assert waveform.judge_lock(edges, PERIOD, STOP - 16 * PERIOD, STOP).locked
+
+
+@pytest.mark.parametrize("low, high, locks", [
+    (0.24, 1.0, True), (0.26, 1.0, False),
+    (0.0, 0.76, True), (0.0, 0.74, False),
+    (0.26, 0.74, False),
+])
+def test_a_line_must_swing_through_a_quarter_and_three_quarters_of_the_supply(tmp_path, low, high, locks):
+    time, waves, cases = line_cases()
+    lop = low + (high - low) * cases["clean"][0]
+    result = lock.analyse(write_waves(tmp_path, *one_line(time, waves, lop)), 200e6, STOP, ENABLE, 0.0)
+    assert result.locked == locks, result.lock.reason
+    if not locks:
+        assert result.lock.reason.startswith("LOP:")
+
+
+def test_two_clean_lines_in_phase_read_unlocked(tmp_path):
+    time, waves, _ = line_cases()
+    result = lock.analyse(write_waves(tmp_path, time, dict(waves, lon=waves["lop"])), 200e6, STOP, ENABLE, 0.0)
+    assert not result.locked
+    assert result.lock.reason == "no rising crossing in the window"
+
+
+@pytest.mark.parametrize("amplitude, count", [(0.51, 9), (0.49, 0)])
+def test_the_difference_must_swing_past_half_the_supply_either_way(amplitude, count):
+    time = np.linspace(0, 10e-9, 10001)
+    edges = waveform.swing_crossings(time, amplitude * np.sin(2 * np.pi * 1e9 * time), -0.5, 0.5)
+    assert len(edges) == count
+    if count:
+        # each counted edge is the zero crossing that leads to the swing
+        assert edges == pytest.approx(1e-9 * np.arange(1, 10), abs=1e-15)
+
+
+def test_the_last_middle_crossing_before_a_rise_is_taken():
+    # a dip back through the middle before the rise goes on
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([0.0, 0.6, 0.4, 0.6, 1.0, 1.0])
+    assert waveform.swing_crossings(time, value, 0.25, 0.75) == pytest.approx([2.5])
+
+
+def test_swing_thresholds_out_of_order_fail():
+    with pytest.raises(WaveformError, match="rising order"):
+        waveform.swing_crossings([0.0, 1.0], [0.0, 1.0], 0.75, 0.25)
+
+
+@pytest.mark.parametrize("value", [[0.0, float("nan"), 1.0], [0.0, 1.0]])
+def test_a_garbled_line_has_no_crossings_or_levels(value):
+    time = [0.0, 1.0, 2.0]
+    with pytest.raises(WaveformError):
+        waveform.swing_crossings(time, value, 0.25, 0.75)
+    with pytest.raises(WaveformError):
+        waveform.levels(time, value, 0.0, 2.0)
+
+
+def test_levels_of_a_written_line_are_read_within_a_millivolt(tmp_path):
+    time, waves, cases = line_cases()
+    lop = 0.03 + 0.92 * cases["clean"][0]
+    result = lock.analyse(write_waves(tmp_path, *one_line(time, waves, lop)), 200e6, STOP, ENABLE, 0.0)
+    assert result.levels["lop"] == pytest.approx((0.03, 0.95), abs=1e-3)
+    assert result.levels["lon"] == pytest.approx((0.0, 1.0), abs=1e-3)
+    assert result.figures()["lop_low"] == pytest.approx(0.03, abs=1e-3)
+
+
+def test_levels_are_the_second_and_ninety_eighth_percentiles_in_time():
+    # a ramp from 0 to 1 V over the window reads its level at 2% and 98% of the window
+    time = np.array([0.0, 1e-9, 101e-9, 110e-9])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert waveform.levels(time, value, 1e-9, 101e-9) == pytest.approx((0.02, 0.98), abs=1e-4)
 
 
 def test_written_run_that_never_locks(tmp_path):
@@ -242,18 +310,14 @@ def test_written_run_that_never_locks(tmp_path):
 
 
 @pytest.mark.parametrize("rings_antiphase", [True, False])
-def test_ring_antiphase_is_judged_as_the_power_up_bench_judges_it(tmp_path, rings_antiphase):
-    """At 200 MHz and a 120 ns stop both benches read the same written rings alike."""
+def test_rings_out_of_antiphase_read_unlocked(tmp_path, rings_antiphase):
     time, waves = written_waves(BOUNDARY - 1e-12, rings_antiphase=rings_antiphase)
-    ours = lock.analyse(write_waves(tmp_path / "lock", time, waves), 200e6, STOP, ENABLE, 0.0)
-    waves.update({"xdut.vbn": waves["xdut.vr"], "xdut.vbp": waves["xdut.vr"]})
-    theirs = transient.analyse(write_waves(tmp_path / "transient", time, waves,
-                                           names=(*transient.PROBES, "i(vddc)")), STOP, 0.0)
-    assert ours.antiphase == theirs.antiphase == rings_antiphase
+    result = lock.analyse(write_waves(tmp_path, time, waves), 200e6, STOP, ENABLE, 0.0)
+    assert result.antiphase == rings_antiphase
     if rings_antiphase:
-        assert ours.locked and ours.tlock_ns == pytest.approx(10.0, abs=1e-6)
+        assert result.locked and result.tlock_ns == pytest.approx(10.0, abs=1e-6)
     else:
-        assert not ours.locked and math.isnan(ours.tlock_ns)
+        assert not result.locked and math.isnan(result.tlock_ns)
 
 
 def test_a_missing_waves_file_fails(tmp_path):
@@ -264,8 +328,10 @@ def test_a_missing_waves_file_fails(tmp_path):
 @pytest.mark.parametrize("case", ["lock-garbled-row.txt", "lock-short-row.txt", "lock-not-finite.txt",
                                   "lock-unequal-time.txt", "lock-wrong-columns.txt"])
 def test_a_garbled_waves_file_fails(case):
+    # the columns that the written cases hold
+    names = ("lop", "lon", "xdut.a1", "xdut.b1", "xdut.a3", "xdut.b3", "xdut.vr", "i(vddc)")
     with pytest.raises(WaveformError):
-        lock.read_waves(CASES / case)
+        lock.read_waves(CASES / case, names)
 
 
 def test_a_run_that_ends_early_fails(tmp_path):
@@ -348,7 +414,8 @@ def test_core_current_agrees_with_ngspice_average(netlist, tmp_path):
     assert 20 < result.core_ua < 250
     assert result.cpu_seconds > 0
     assert set(result.figures()) == {"locked", "output_mhz", "ring_mhz", "core_ua", "tlock_ns", "spur_dbc",
-                                     "duty_lop", "duty_lon", "vr", "cpu_seconds"}
+                                     "duty_lop", "duty_lon", "vr", "vbn", "vbp", "lop_low", "lop_high",
+                                     "lon_low", "lon_high", "cpu_seconds"}
 
 
 def deck_of_run(tmp_path, monkeypatch, **run) -> str:

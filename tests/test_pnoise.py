@@ -54,21 +54,44 @@ def test_input_noise_reads_its_level():
     assert np.array_equal(samples, pnoise.input_phase(40e-6, 1))
 
 
-def deck_text(phase_source: str, code: int = 3) -> str:
-    return pnoise.deck(CASES / "noise-cell.spice", "* models\n", code, 0.2, FIN, 2.2e-6,
-                       "adevicenoise [%id(xdut.a 0)] devicenoise", phase_source, 1.0)
+def deck_text(code: int = 3) -> str:
+    return pnoise.deck(CASES / "noise-cell.spice", "* models\n", code, 2.2e-6,
+                       "adevicenoise [%id(xdut.a 0)] devicenoise", "ainputs [%v(inp) %v(inn)] inputs", 1.0)
 
 
 def test_the_deck_places_the_sources_it_is_given():
-    lines = deck_text("aphase [%v(phase)] inputphase").splitlines()
-    assert "aphase [%v(phase)] inputphase" in lines
+    lines = deck_text().splitlines()
+    assert "ainputs [%v(inp) %v(inn)] inputs" in lines
     assert "adevicenoise [%id(xdut.a 0)] devicenoise" in lines
-    assert any(line.startswith("binp inp 0 v = 0.5 + 0.2*sin(") and "v(phase)" in line for line in lines)
+    assert not any(line.startswith(("vinp", "binp")) for line in lines)
 
 
 def test_a_code_past_three_bits_fails():
     with pytest.raises(ValueError, match="trim code 8"):
-        deck_text("vphase phase 0 dc 0", code=8)
+        deck_text(code=8)
+
+
+def test_input_waves_hold_until_the_enable_then_follow_the_phase():
+    stop = 100e-9
+    clean = pnoise.input_waves(0.1, FIN, stop, None)
+    time = np.arange(len(clean[0])) * pnoise.INPUT_SAMPLE
+    assert time[-1] > stop
+    before = time < lock.ENABLE
+    assert np.all(clean[0][before] == 0.5) and np.all(clean[1][before] == 0.5)
+    after = ~before
+    expected = 0.1 * np.sin(2 * np.pi * FIN * (time[after] - lock.ENABLE))
+    assert clean[0][after] - 0.5 == pytest.approx(expected, abs=1e-12)
+    assert clean[1][after] - 0.5 == pytest.approx(-expected, abs=1e-12)
+
+    # a phase of 0.3 rad on every sample shifts the sine by it
+    shifted = pnoise.input_waves(0.1, FIN, stop, np.full(40, 0.3))
+    angle = 2 * np.pi * FIN * (time[after] - lock.ENABLE) + 0.3
+    assert shifted[0][after] - 0.5 == pytest.approx(0.1 * np.sin(angle), abs=1e-12)
+
+
+def test_input_waves_refuse_phase_samples_that_end_early():
+    with pytest.raises(ValueError, match="phase samples end before"):
+        pnoise.input_waves(0.1, FIN, 100e-9, np.zeros(10))
 
 
 # lock judgement and spectra
@@ -187,7 +210,8 @@ def lock_result(locked: bool, output_mhz: float) -> lock.Result:
     judgement = waveform.Lock(locked, "held" if locked else "phase drifts by 0.0100 of an output period")
     return lock.Result(locked=locked, output_mhz=output_mhz, ring_mhz=output_mhz, core_ua=205.0,
                        tlock_ns=60.0 if locked else math.nan, spur_dbc=-40.0 if locked else math.nan,
-                       duty_lop=0.49, duty_lon=0.52, vr=0.85, cpu_seconds=40.0, lock=judgement, antiphase=True)
+                       duty_lop=0.49, duty_lon=0.52, vr=0.85, vbn=0.6, vbp=0.4,
+                       levels={"lop": (0.0625, 0.9375), "lon": (0.03125, 0.96875)}, cpu_seconds=40.0, lock=judgement, antiphase=True)
 
 
 def fake_search(monkeypatch, found: search.Search) -> list:

@@ -68,14 +68,18 @@ class Schematic:
         return self.free(code)[0].ring_mhz * 1e6 * shift / 2
 
     def band(self, amplitude: str) -> lockrange.Range:
-        """The band by bisection of both edges, to EDGE_RESOLUTION of the free-running frequency."""
+        """The band by bisection of both edges from its predicted centre, to EDGE_RESOLUTION
+        of the free-running frequency.
+
+        The search starts at the predicted centre rather than at the free-running frequency,
+        where at 200 mV the block's A3 stops switching and LOP stays near mid-supply."""
         figures = self.prediction["amplitudes"][amplitude]
         code = figures["locking_code"]
-        centre = self.free(code)[0].ring_mhz * 1e6 / 2
+        free = self.free(code)[0].ring_mhz * 1e6 / 2
         locks = lockrange.simulated_locks(self.netlist, self.runs / f"band{amplitude}", code=code,
                                           vinj=float(amplitude), jobs=JOBS, stop=self.stop, enable=lock.ENABLE)
-        return lockrange.measure(locks, centre, (1 - BRACKET) * centre, (1 + BRACKET) * centre,
-                                 resolution=EDGE_RESOLUTION * centre)
+        return lockrange.measure(locks, self.centre(amplitude), (1 - BRACKET) * free, (1 + BRACKET) * free,
+                                 resolution=EDGE_RESOLUTION * free)
 
 
 @pytest.fixture(scope="module")
@@ -109,12 +113,7 @@ def test_free_running_frequency_of_every_code(block):
     check_free_running(block)
 
 
-@pytest.mark.parametrize("amplitude", [
-    "0.1",
-    pytest.param("0.2", marks=pytest.mark.xfail(
-        strict=True, reason="the model has no term for the buffer's load on A3 and B3; with the 114 kOhm bias "
-        "resistor the schematic locks over about 31% at 200 mV against the 66.7% predicted")),
-])
+@pytest.mark.parametrize("amplitude", ["0.1", "0.2"])
 def test_locking_range(block, amplitude):
     check_band(block, amplitude)
 

@@ -87,10 +87,15 @@ def test_ring_frequency_is_charge_over_current(sizes):
     assert 20e-15 < min(ring.node_capacitances(vr).values()) and max(ring.node_capacitances(vr).values()) < 120e-15
 
 
-def test_range_follows_the_angle_and_stops_at_the_ceiling():
+def test_range_follows_the_angle_and_stops_at_the_band_limit():
     angle = math.asin(0.1)
     assert sizer.range_from_angle(angle) == pytest.approx(2 * angle / sizer.RING_PHASE_SLOPE)
-    assert sizer.range_from_angle(math.pi / 2) == pytest.approx(2 / 3)
+
+    # just inside and just past the angle that reaches the limit
+    edge = sizer.BAND_LIMIT * sizer.RING_PHASE_SLOPE / 2
+    assert sizer.range_from_angle(0.99 * edge) == pytest.approx(0.99 * sizer.BAND_LIMIT)
+    assert sizer.range_from_angle(1.01 * edge) == sizer.BAND_LIMIT
+    assert sizer.range_from_angle(math.pi / 2) == sizer.BAND_LIMIT
 
 
 @pytest.mark.parametrize("length", [5.0, 20.0, 40.0])

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from cedil import gmid
+from cedil import kit
 from cedil.spec import SpecError, load, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -170,10 +170,17 @@ def test_supply_limit_is_the_top_of_the_tables(field):
     document = yaml.safe_load(SPEC.read_text())
     section, key = field.split(".")
 
-    document[section][key] = f"{gmid.HIGHEST_SUPPLY * 1000:g} mV"
+    document[section][key] = f"{kit.HIGHEST_SUPPLY * 1000:g} mV"
     parse(yaml.safe_dump(document))
 
-    document[section][key] = f"{gmid.HIGHEST_SUPPLY * 1000 + 1:g} mV"
+    document[section][key] = f"{kit.HIGHEST_SUPPLY * 1000 + 1:g} mV"
     with pytest.raises(SpecError) as caught:
         parse(yaml.safe_dump(document))
     assert names(caught.value, field)
+
+
+def test_the_reader_does_not_load_the_tables():
+    # the supply limit is the kit's, so reading a specification imports nothing of the sizer's
+    code = (f"import sys, cedil.spec; cedil.spec.load({str(SPEC)!r}); "
+            "sys.exit(sorted(name for name in sys.modules if name.startswith('cedil.')) != ['cedil.kit', 'cedil.spec'])")
+    assert subprocess.run([sys.executable, "-c", code]).returncode == 0

@@ -182,6 +182,13 @@ def test_build_refuses_a_missed_target(tmp_path, monkeypatch, capsys, case, bloc
     assert not any((folder / name).exists() for name in build.DRAWN)
 
 
+def test_build_refuses_a_range_past_the_band_limit_at_both_amplitudes(tmp_path, monkeypatch, capsys):
+    result = run_build("targets-range-above-band-limit.yaml", tmp_path, monkeypatch, capsys)
+    assert result.returncode == 2, result.stderr
+    assert "targets.locking_range: the laid-out lock_pct at 0.2 V is 42 %, below the target of 42.1 %" in result.stderr
+    assert len([line for line in result.stdout.splitlines() if line.endswith("missed")]) == 2
+
+
 @pytest.mark.parametrize("case, block, current", [("targets-range-below-prediction.yaml", "wake-rx-400", None),
                                                   ("targets-budget-above-prediction.yaml", "wake-rx-400", 252.98),
                                                   ("wake-rx-500.yaml", "wake-rx-500", None)])

@@ -86,8 +86,18 @@ def _cpu(results) -> float:
     return sum(result.cpu_seconds for result in results)
 
 
-def lock_figures(found: search.Search) -> list[tuple[str, float]]:
-    """The lock bench's lines; duty_pct is printed for LOP, then for LON."""
+def rail_gaps(result: lock.Result, supply: float) -> list[float]:
+    """Each line's low level above VSS and high level below VDDO, in % of VDDO, LOP first."""
+    gaps = []
+    for line in ("lop", "lon"):
+        low, high = result.levels[line]
+        gaps += [100 * low / supply, 100 * (supply - high) / supply]
+    return gaps
+
+
+def lock_figures(found: search.Search, supply: float) -> list[tuple[str, float]]:
+    """The lock bench's lines; duty_pct is printed for LOP, then for LON, and rail_gap_pct
+    for LOP's low and high levels, then for LON's."""
     figures = [("runs", len(found.tried)), ("cpu_s", _cpu(found.tried.values())), ("locked", int(found.locked))]
     if not found.locked:
         return figures
@@ -99,7 +109,7 @@ def lock_figures(found: search.Search) -> list[tuple[str, float]]:
         ("tlock_ns", result.tlock_ns),
         ("duty_pct", 100 * result.duty_lop),
         ("duty_pct", 100 * result.duty_lon),
-    ]
+    ] + [("rail_gap_pct", gap) for gap in rail_gaps(result, supply)]
 
 
 def describe(found: search.Search) -> str:
@@ -111,7 +121,7 @@ def describe(found: search.Search) -> str:
 def lock_bench(setting: Setting, spec: Spec, predicted: Path) -> list[tuple[str, float]]:
     found = trim_search(setting, spec, predicted)
     print(f"trim search at {setting.corner}, {setting.vinj:g} V: {describe(found)}")
-    return lock_figures(found)
+    return lock_figures(found, setting.supply)
 
 
 def predicted_range(predicted: Path, vinj: float) -> float:

@@ -38,10 +38,15 @@ def compare(folder: Path, netlist: Path, runs: Path, laid_out: bool, input_frequ
 
     for amplitude, figures in prediction["amplitudes"].items():
         code = figures["locking_code"]
-        centre = free[code].ring_mhz * 1e6 / 2
+
+        # The search starts at the predicted centre, shifted from the measured free-running
+        # frequency as the model shifts it. At 200 mV the schematic's A3 stops switching
+        # near the free-running frequency.
+        free_input = free[code].ring_mhz * 1e6 / 2
+        centre = free_input * figures["centre_mhz"] / prediction["free_running_mhz"][code]
         locks = lockrange.simulated_locks(netlist, runs / f"range{amplitude}", code=code, vinj=float(amplitude),
                                           jobs=jobs, stop=stop, enable=lock.ENABLE)
-        found = lockrange.measure(locks, centre, 0.6 * centre, 1.4 * centre, resolution)
+        found = lockrange.measure(locks, centre, 0.6 * free_input, 1.4 * free_input, resolution)
         middle = (found.f_low + found.f_high) / 2
         points = [dict(code=code, vinj=float(amplitude), fin=middle, stop=stop, enable=lock.ENABLE),
                   dict(code=codes - 1, vinj=float(amplitude), fin=free[-1].ring_mhz * 1e6 / 2, stop=stop,

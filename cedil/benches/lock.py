@@ -12,18 +12,23 @@ from pathlib import Path
 import numpy as np
 
 from cedil import ngspice
-from cedil.benches import spectrum, transient, waveform
+from cedil.benches import spectrum, waveform
 
 SUPPLY = 1.0
 REFERENCE = 5e-6
-LOAD = transient.LOAD
-RAMP = transient.RAMP
+LOAD = 35e-15  # F on each LO line, the mixer's input
+RAMP = 2e-9  # s, the supplies' rise from zero
 WINDOW_PERIODS = 16
 ENABLE = 20e-9  # s, injection held off after power-up
 LOCK_ALLOWANCE = 100e-9  # s, the specification's lock time
 STEP = 100e-12  # s, the largest time step (doc/benches.md)
 FREQUENCY_SPAN = 50e-9
-PROBES = ("lop", "lon", "xdut.a1", "xdut.b1", "xdut.a3", "xdut.b3", "xdut.vr")
+PROBES = ("lop", "lon", "xdut.a1", "xdut.b1", "xdut.a3", "xdut.b3", "xdut.vr", "xdut.vbn", "xdut.vbp")
+
+# An LO line's rising crossing counts when it comes from below LINE_LOW of VDDO and goes on
+# above LINE_HIGH, and one of LOP - LON when it swings from -DIFFERENCE to +DIFFERENCE of VDDO.
+LINE_LOW, LINE_HIGH = 0.25, 0.75
+DIFFERENCE = 0.5
 PARAMETERS = ("process", "temp", "code", "vinj", "fin", "stop", "step", "enable", "header", "supply", "klu")
 
 
@@ -38,6 +43,9 @@ class Result:
     duty_lop: float
     duty_lon: float
     vr: float
+    vbn: float
+    vbp: float
+    levels: dict  # line: its low and high levels in the lock window, in V
     cpu_seconds: float
     lock: waveform.Lock
     antiphase: bool
@@ -54,39 +62,54 @@ class Result:
             "duty_lop": self.duty_lop,
             "duty_lon": self.duty_lon,
             "vr": self.vr,
+            "vbn": self.vbn,
+            "vbp": self.vbp,
+            **{f"{line}_{name}": level for line, pair in self.levels.items()
+               for name, level in zip(("low", "high"), pair)},
             "cpu_seconds": self.cpu_seconds,
         }
 
 
-def deck(netlist: Path, models: str, code: int, vinj: float, fin: float, stop: float, step: float,
-         enable: float, supply: float = SUPPLY, klu: bool = True) -> str:
-    """The lock transient; models holds the model and temperature lines."""
+def inputs(vinj: float, fin: float, enable: float) -> str:
+    """The antiphase input sources, each held at 0.5 V until the enable."""
+    return (f"vinp inp 0 dc 0.5 sin(0.5 {vinj} {fin} {enable})\n"
+            f"vinn inn 0 dc 0.5 sin(0.5 {-vinj} {fin} {enable})")
+
+
+def fixture(netlist: Path, models: str, code: int, sources: str, supply: float = SUPPLY, klu: bool = True) -> str:
+    """The power-up deck up to its control block, the same for every bench of the block:
+    the models, the block, its supplies ramped from zero, the reference, the trim code,
+    the input sources given and the LO loads."""
     if code not in range(8):
         raise ValueError(f"trim code {code!r} is not one of 0 to 7")
-    if fin <= 0 or vinj < 0 or step <= 0 or stop <= WINDOW_PERIODS / fin:
-        raise ValueError(f"lock bench: fin {fin:g}, vinj {vinj:g}, step {step:g} and stop {stop:g} "
-                         f"leave no window of {WINDOW_PERIODS} input periods")
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise FileNotFoundError(f"no netlist at {netlist}")
-
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP} {supply * ((code >> bit) & 1)})"
                       for bit in range(3))
-    probes = " ".join(f"v({name})" for name in PROBES)
-    window = stop - WINDOW_PERIODS / fin
-    return f"""* doubler lock transient, injection enabled at {enable:g} s
-{models}.include {netlist}
+    return f"""{models}.include {netlist}
 {".option klu" if klu else "* Sparse 1.3, the default solver"}
 vddc vddc 0 pwl(0 0 {RAMP} {supply})
 vddo vddo 0 pwl(0 0 {RAMP} {supply})
 iref ibias 0 {REFERENCE}
 {trims}
-vinp inp 0 dc 0.5 sin(0.5 {vinj} {fin} {enable})
-vinn inn 0 dc 0.5 sin(0.5 {-vinj} {fin} {enable})
+{sources}
 cp lop 0 {LOAD}
 cn lon 0 {LOAD}
 xdut vddc vddo 0 inp inn ibias trim0 trim1 trim2 lop lon doubler
-.control
+"""
+
+
+def deck(netlist: Path, models: str, code: int, vinj: float, fin: float, stop: float, step: float,
+         enable: float, supply: float = SUPPLY, klu: bool = True) -> str:
+    """The lock transient; models holds the model and temperature lines."""
+    if fin <= 0 or vinj < 0 or step <= 0 or stop <= WINDOW_PERIODS / fin:
+        raise ValueError(f"lock bench: fin {fin:g}, vinj {vinj:g}, step {step:g} and stop {stop:g} "
+                         f"leave no window of {WINDOW_PERIODS} input periods")
+    probes = " ".join(f"v({name})" for name in PROBES)
+    window = stop - WINDOW_PERIODS / fin
+    return f"""* doubler lock transient, injection enabled at {enable:g} s
+{fixture(netlist, models, code, inputs(vinj, fin, enable), supply, klu)}.control
 save {probes} i(vddc)
 tran {step} {stop} 0 {step}
 wrdata waves.txt {probes} i(vddc)
@@ -163,7 +186,7 @@ def lock_time(edges, input_period: float, enable: float, stop: float, lines: dic
 
 
 def rings_in_antiphase(time, a1, b1, input_period: float, stop: float) -> bool:
-    """A1 against B1 as transient.analyse judges it, at any input period."""
+    """A1 against B1, each at the middle of its own swing over the last 50 ns."""
     return waveform.rings_in_antiphase(time, a1, b1, stop - WINDOW_PERIODS * input_period,
                                        stop - FREQUENCY_SPAN, stop)
 
@@ -181,9 +204,12 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
     input_period = 1 / fin
     start = stop - WINDOW_PERIODS * input_period
 
-    # lock over the last 16 input periods, of LOP - LON and of each line at VDDO's midpoint
-    output_edges = waveform.crossings(time, waves["lop"] - waves["lon"], 0.0)
-    lines = {name.upper(): waveform.crossings(time, waves[name], supply / 2) for name in ("lop", "lon")}
+    # lock over the last 16 input periods, of LOP - LON and of each line, each edge counted
+    # only where it swings through its thresholds
+    output_edges = waveform.swing_crossings(time, waves["lop"] - waves["lon"], -DIFFERENCE * supply,
+                                            DIFFERENCE * supply)
+    lines = {name.upper(): waveform.swing_crossings(time, waves[name], LINE_LOW * supply, LINE_HIGH * supply)
+             for name in ("lop", "lon")}
     lock = waveform.judge_lock(output_edges, input_period, start, stop, lines)
     antiphase = rings_in_antiphase(time, waves["xdut.a1"], waves["xdut.b1"], input_period, stop)
     locked = lock.locked and antiphase
@@ -213,6 +239,9 @@ def analyse(folder: Path, fin: float, stop: float, enable: float, cpu_seconds: f
         duty_lop=duty(time, waves["lop"], supply / 2, start, stop),
         duty_lon=duty(time, waves["lon"], supply / 2, start, stop),
         vr=window_mean(time, waves["xdut.vr"], start, stop),
+        vbn=window_mean(time, waves["xdut.vbn"], start, stop),
+        vbp=window_mean(time, waves["xdut.vbp"], start, stop),
+        levels={name: waveform.levels(time, waves[name], start, stop) for name in ("lop", "lon")},
         cpu_seconds=cpu_seconds,
         lock=lock,
         antiphase=antiphase,

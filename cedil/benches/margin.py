@@ -12,10 +12,14 @@ from pathlib import Path
 
 from cedil import ngspice
 from cedil.circuit import NFET, PFET
-from cedil.benches import lock, transient
+from cedil.benches import lock
 
 MARGIN = 0.1  # volts between the driven node and the next stage's trip point
 CORNERS = ngspice.CORNERS
+
+# The lock bench's power-up run without injection. Its means are taken over the last 16
+# input periods, which then start at 50 ns, once the bias has settled.
+POWER_UP_STOP = 130e-9  # s
 
 
 @dataclass(frozen=True)
@@ -87,8 +91,8 @@ def fixture(sizes: dict, process: str, temp: float, vr: float, vbn: float, vbp: 
 def measure(folder: Path, corner: str, process: str, temp: float) -> Margin:
     """Power-up run at code 0 without injection, then the fixture at its VR, VBN and VBP."""
     work = folder / "margin" / corner
-    start = transient.run(folder / "doubler.spice", work / "power-up", process=process, temp=temp,
-                          code=0, vinj=0.0, stop=100e-9, step=lock.STEP)
+    start = lock.run(folder / "doubler.spice", work / "power-up", process=process, temp=temp,
+                     code=0, vinj=0.0, stop=POWER_UP_STOP)
     sizes = json.loads((folder / "sizes.json").read_text())
     deck = fixture(sizes, process, temp, start.vr, start.vbn, start.vbp)
     op = ngspice.run(deck, work / "fixture", expect=("b1_low", "a1_high", "trip"))

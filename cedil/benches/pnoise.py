@@ -18,6 +18,9 @@ from cedil.benches import lock, noise, phase, waveform
 
 INPUT_LEVEL = -120.0      # dBc/Hz, the input's white phase noise (doc/benches.md)
 INPUT_STEP = 5e-9         # s, the input noise's sample step, one input period
+# The inputs are played as samples this far apart. A behavioural source whose sine took its
+# phase from a node ran 35 times slower under KLU on the block with closed core rings.
+INPUT_SAMPLE = 10e-12     # s
 START = lock.ENABLE + lock.LOCK_ALLOWANCE
 WINDOW = 2.05e-6          # s, two Welch segments and a margin for the edges
 RATIO_LIMIT = 1e-4        # of the output's edge rate against twice the input's
@@ -81,30 +84,28 @@ def input_phase(length: float, seed: int, level: float = INPUT_LEVEL, step: floa
     return np.random.default_rng(seed).normal(0.0, math.sqrt(10 ** (level / 10) / step), count)
 
 
-def deck(netlist: Path, models: str, code: int, vinj: float, fin: float, stop: float, sources: str,
-         phase_source: str, supply: float = lock.SUPPLY) -> str:
-    """The run; sources places the device noise and phase_source drives the node phase."""
-    if code not in range(8):
-        raise ValueError(f"trim code {code!r} is not one of 0 to 7")
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 pwl(0 0 {lock.RAMP} {supply * ((code >> bit) & 1)})"
-                      for bit in range(3))
+def input_waves(vinj: float, fin: float, stop: float, phase_samples: np.ndarray | None,
+                step: float = INPUT_SAMPLE) -> tuple[np.ndarray, np.ndarray]:
+    """INP and INN sampled step apart from zero past stop: 0.5 V until the enable, then
+    sines of vinj about it in antiphase, whose phase follows phase_samples, INPUT_STEP
+    apart and joined linearly. Without samples the phase stays at zero."""
+    time = np.arange(math.ceil(stop / step) + 2) * step
+    angle = 2 * np.pi * fin * (time - lock.ENABLE)
+    if phase_samples is not None:
+        if (len(phase_samples) - 1) * INPUT_STEP < time[-1]:
+            raise ValueError(f"{len(phase_samples)} phase samples end before {time[-1]:g} s")
+        angle += np.interp(time, np.arange(len(phase_samples)) * INPUT_STEP, phase_samples)
+    carrier = np.where(time >= lock.ENABLE, vinj * np.sin(angle), 0.0)
+    return 0.5 + carrier, 0.5 - carrier
+
+
+def deck(netlist: Path, models: str, code: int, stop: float, sources: str, input_source: str,
+         supply: float = lock.SUPPLY) -> str:
+    """The run; sources places the device noise and input_source drives INP and INN."""
     probes = " ".join(f"v({name})" for name in PROBES)
-    carrier = f"sin(2*pi*{fin}*(time-{lock.ENABLE}) + v(phase))*u(time-{lock.ENABLE})"
+    inputs = f"{noise.TOLERANCE}\n{input_source}"
     return f"""* doubler phase noise
-{models}.include {Path(netlist).resolve()}
-.option klu
-{noise.TOLERANCE}
-vddc vddc 0 pwl(0 0 {lock.RAMP} {supply})
-vddo vddo 0 pwl(0 0 {lock.RAMP} {supply})
-iref ibias 0 {lock.REFERENCE}
-{trims}
-{phase_source}
-binp inp 0 v = 0.5 + {vinj}*{carrier}
-binn inn 0 v = 0.5 - {vinj}*{carrier}
-cp lop 0 {lock.LOAD}
-cn lon 0 {lock.LOAD}
-xdut vddc vddo 0 inp inn ibias trim0 trim1 trim2 lop lon doubler
-{sources}
+{lock.fixture(netlist, models, code, inputs, supply)}{sources}
 .control
 save {probes}
 tran {lock.STEP} {stop} 0 {lock.STEP}
@@ -125,21 +126,8 @@ def points_deck(netlist: Path, models: str, cell: noise.Cell, code: int, vinj: f
     vectors = [device.gm for device in cell.devices if device.mos]
     vectors += [f"v({noise.net(cell, node, TOP)})" for node in nets]
     record = " ".join(vectors)
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 pwl(0 0 {lock.RAMP} {supply * ((code >> bit) & 1)})"
-                      for bit in range(3))
     text = f"""* doubler operating points in the locked cycle
-{models}.include {Path(netlist).resolve()}
-.option klu
-vddc vddc 0 pwl(0 0 {lock.RAMP} {supply})
-vddo vddo 0 pwl(0 0 {lock.RAMP} {supply})
-iref ibias 0 {lock.REFERENCE}
-{trims}
-vinp inp 0 dc 0.5 sin(0.5 {vinj} {fin} {lock.ENABLE})
-vinn inn 0 dc 0.5 sin(0.5 {-vinj} {fin} {lock.ENABLE})
-cp lop 0 {lock.LOAD}
-cn lon 0 {lock.LOAD}
-xdut vddc vddo 0 inp inn ibias trim0 trim1 trim2 lop lon doubler
-.control
+{lock.fixture(netlist, models, code, lock.inputs(vinj, fin, lock.ENABLE), supply)}.control
 save {record}
 tran {lock.STEP} {stop} {stop - 2 / fin} {lock.STEP}
 wrdata points.txt {record}
@@ -225,12 +213,10 @@ def simulate(netlist: Path, folder: Path, models: str, code: int, vinj: float, f
              supply: float = lock.SUPPLY) -> Case:
     stop = stop_time()
     devices = noise.device_sources(folder, pairs, sources, stop, SEED)
-    if input_noise:
-        phase_source = noise.write_sources(folder, "inputphase", ["%v(phase)"],
-                                           [input_phase(stop, SEED + 1)], INPUT_STEP)
-    else:
-        phase_source = "vphase phase 0 dc 0"
-    simulation = ngspice.run(deck(netlist, models, code, vinj, fin, stop, devices, phase_source, supply),
+    phase_samples = input_phase(stop, SEED + 1) if input_noise else None
+    input_source = noise.write_sources(folder, "inputs", ["%v(inp)", "%v(inn)"],
+                                       list(input_waves(vinj, fin, stop, phase_samples)), INPUT_SAMPLE)
+    simulation = ngspice.run(deck(netlist, models, code, stop, devices, input_source, supply),
                              folder, expect=("finished",))
     time, waves = read_waves(folder / "waves.txt")
     if abs(time[-1] - stop) > 1e-6 * stop:

@@ -46,6 +46,44 @@ def crossings(time, value, level: float, rising: bool = True) -> np.ndarray:
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def swing_crossings(time, value, low: float, high: float) -> np.ndarray:
+    """Interpolated times of the rising crossings of the middle of low and high, counted only
+    where the waveform comes from below low and goes on above high. Of the middle crossings
+    between the two, the last one is taken."""
+    time, value = _checked(time, value)
+    if not low < high:
+        raise WaveformError(f"swing thresholds {low:g} and {high:g} are not in rising order")
+    middle = (low + high) / 2
+
+    # last sample below low before each first sample above high
+    below, above = value < low, value > high
+    events = np.flatnonzero(below | above)
+    kinds = above[events]
+    change = np.flatnonzero(~kinds[:-1] & kinds[1:])
+    starts, ends = events[change], events[change + 1]
+
+    # the middle crossing that leads to each rise
+    rising = np.flatnonzero((value[:-1] < middle) & (value[1:] >= middle))
+    position = np.searchsorted(rising, ends) - 1
+    if np.any(position < 0) or np.any(rising[position] < starts):
+        raise WaveformError("a rise through the swing has no crossing of its middle")
+    index = rising[position]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (middle - v0) * (t1 - t0) / (v1 - v0)
+
+
+def levels(time, value, start: float, stop: float, low_share: float = 0.02, high_share: float = 0.98):
+    """The waveform's low and high levels over [start, stop], the levels below which it
+    spends low_share and high_share of the time, read on a uniform grid of 1 ps."""
+    time, value = _checked(time, value)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveformError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    grid = np.linspace(start, stop, int(round((stop - start) / 1e-12)) + 1)
+    sampled = np.interp(grid, time, value)
+    return float(np.quantile(sampled, low_share)), float(np.quantile(sampled, high_share))
+
+
 def frequency(edges: np.ndarray) -> float:
     if len(edges) < 2:
         raise WaveformError("fewer than two crossings, no frequency")

@@ -56,8 +56,9 @@ phase-noise benches are Cedil's own, run by signoff on the extracted netlist as
 `python3 -m cedil bench pnoise`, once for each corner, amplitude and mismatch
 sample that a row asks for. `doc/benches.md` describes them and gives their
 figures. `make smoke` asks signoff for the extracted netlist
-of the built block and runs one 200 ns power-up transient of it at tt, at the
-trim code that the sizer predicts for the laid-out block. The injector margins and the power-up of the rings at
+of the built block and runs the lock bench's run of it once at tt and 100 mV, at the
+trim code that the sizer predicts for the laid-out block, with the lock bench's
+judgement of each line. The injector margins and the power-up of the rings at
 all nine corners are printed by
 
 ```

@@ -7,13 +7,13 @@ with the models and the extracted cell in two files that every deck includes.
 
 | Bench | Command | Where signoff runs it | Figures |
 | --- | --- | --- | --- |
-| `lock` | `python3 -m cedil bench lock` | nine corners at 0.1 and 0.2 V, and 40 mismatch samples at tt, 0.2 V | `locked`, `code`, `core_ua`, `spur_dbc`, `tlock_ns`, `duty_pct` (LOP, then LON), `runs`, `cpu_s` |
+| `lock` | `python3 -m cedil bench lock` | nine corners at 0.1 and 0.2 V, and 40 mismatch samples at tt, 0.2 V | `locked`, `code`, `core_ua`, `spur_dbc`, `tlock_ns`, `duty_pct` (LOP, then LON), `rail_gap_pct` (LOP's low and high, then LON's), `runs`, `cpu_s` |
 | `range` | `python3 -m cedil bench range` | tt at 0.1 and 0.2 V | `locked`, `code`, `lock_pct`, `f_low_mhz`, `f_high_mhz`, `predicted_pct`, `runs`, `cpu_s` |
 | `pnoise` | `python3 -m cedil bench pnoise` | tt at 0.1 V | `locked`, `code`, `pn_in_dbc`, `pn_out_dbc`, `excess_db`, `pn_device_dbc`, `pn_floor_dbc`, `band_low_mhz`, `band_high_mhz`, `averages`, `sources`, `runs`, `search_cpu_s`, `cpu_s` |
 
 The rows that read these figures are lock_range, lock_400, core_current, spur_fund,
 lock_time and the stretch rows spur_fund_mc and phase_noise_tracking of the locked
-limits, and lo_duty, a row of the project's own.
+limits, and lo_duty and lo_swing, rows of the project's own.
 
 ## The lock run
 
@@ -35,7 +35,9 @@ the solver below holds this against the default solver at 20 ps.
 
 ### Lock test
 
-The lock test reads the rising crossings of V(LOP) - V(LON) in the lock window. Every
+The lock test reads the rising crossings of V(LOP) - V(LON) in the lock window. A
+crossing counts only where the difference comes from below -VDDO/2 and goes on above
++VDDO/2, and its time is that of the zero crossing that leads to the rise. Every
 input period must hold exactly two. The even and the odd crossings are each held to the
 input's own grid, and each set may drift by at most 0.005 of an output period across the
 window. The alternation between the two sets, which is what makes the 200 MHz spur, is
@@ -44,20 +46,29 @@ antiphase, each rising crossing of A1 within a quarter of an output period of a 
 crossing of B1. These limits are those of Cedil architecture, section Benches, and the written
 waveforms of `tests/test_waveform.py` hold them.
 
-Each line is then judged on its own. LOP and LON must each cross half of VDDO rising
-exactly twice in every input period of the window, counted in the same bins as the
-difference. A line that stops switching, or that switches at the input frequency, leaves
-the run unlocked even where LOP - LON still crosses cleanly, and the reason names the line.
-The lock time applies the whole test to each window of 16 periods from the enable. A line's
-duty cycle is not judged here, since that is the lo_duty row's job. Written runs in
-`tests/test_lock.py` hold the four cases.
+Each line is then judged on its own. LOP and LON must each rise exactly twice in every
+input period of the window, counted in the same bins as the difference, and a rise counts
+only where the line comes from below a quarter of VDDO and goes on above three quarters.
+A line that stops switching, that switches at the input frequency or that swings too little
+leaves the run unlocked, and the reason names the line. Two lines that switch in phase
+leave the difference without a swing, so the run reads unlocked on the difference. The
+lock time applies the whole test to each window of 16 periods from the enable. A line's
+duty cycle and its levels are not judged here, since those are the lo_duty and lo_swing
+rows' job. Written runs in `tests/test_lock.py` hold the cases below, on a 1 V supply.
 
 | Written run | Lock test |
 | --- | --- |
-| LOP between 0.6 and 1.0 V while LON toggles | unlocked, though LOP - LON passes |
-| LOP at 200 MHz, crossing mid-supply once an input period | unlocked |
-| LOP crossing mid-supply with a 30% duty | locked |
+| LOP between 0.3 and 1.0 V while LON toggles | unlocked on LOP, though LOP - LON passes |
+| LOP between 0.24 and 1.0 V, or between 0 and 0.76 V | locked |
+| LOP between 0.26 and 1.0 V, between 0 and 0.74 V, or between 0.26 and 0.74 V | unlocked on LOP |
+| LOP between 0.45 and 0.55 V | unlocked on LOP |
+| LOP at 200 MHz between 0.2 and 0.8 V | unlocked, on LOP - LON |
+| LOP with a 30% duty | locked |
+| LOP and LON the same clean line | unlocked, on LOP - LON |
 | both lines clean | locked |
+
+A written difference of 0.51 V peak reads a rise every period against thresholds of
++-0.5 V, and one of 0.49 V reads none.
 
 ### Figures of a locked run
 
@@ -67,6 +78,11 @@ duty cycle is not judged here, since that is the lo_duty row's job. Written runs
 | `spur_dbc` | the component at the input frequency against the one at twice it, over the spur window, the highest of LOP, LON and LOP - LON |
 | `tlock_ns` | from the enable to the start of the first 16 consecutive input periods, counted from the enable, that meet the lock test |
 | `duty_pct` | share of the lock window in which LOP, and then LON, lies above half the supply |
+| `rail_gap_pct` | LOP's low level above VSS, its high level below VDDO, then LON's two, in % of VDDO; a line's low and high levels are its 2nd and 98th percentiles in time over the lock window |
+
+The levels are read from the line resampled at 1 ps. A written line flat at 0.03 and
+0.95 V for most of each half period reads both within 1 mV, and a ramp across the whole
+window reads 2% and 98% of its span. The `lo_swing` row holds each of the four gaps to 10%.
 
 The spur is the Fourier coefficient of each line at f_in and at 2 f_in, integrated
 exactly over the straight segments that ngspice writes. The window holds a whole
@@ -139,9 +155,14 @@ over the offset band from 1 to 10 MHz, which lies well inside the locking range 
 
 ### Input noise
 
-INP and INN carry the lock bench's 200 MHz sines of 100 mV about 0.5 V, with the sine's
-argument taken from a node whose voltage is the phase in radians. That node carries white
-noise as Gaussian samples 5 ns apart, one input period, joined linearly. Samples of rms a,
+INP and INN carry the lock bench's 200 MHz sines of 100 mV about 0.5 V, whose phase carries
+white noise as Gaussian samples 5 ns apart, one input period, joined linearly. The bench
+writes both inputs as samples 10 ps apart and plays them through an XSPICE filesource,
+whose linear steps then stray from the sine by about 2e-5 of its amplitude. Until the core
+rings were closed, a behavioural source took the sine's phase from a node. On the block
+with closed rings that source made each step of ngspice's KLU solver about 35 times
+dearer, 122 CPU s for the first 10 ns against 3.5 s with the lock bench's sine sources,
+and 5.0 s with the behavioural source on the block of commit 7b92d1e. Samples of rms a,
 step T apart, give a one-sided S_phi of 2 a^2 T, so L(f) = a^2 T, and a = 14.1 mrad sets
 -120 dBc/Hz. The density is 0.07 dB down at 10 MHz and has nulls at multiples of 200 MHz,
 so the input's crossings, which sample its phase 400 million times a second, fold no noise
@@ -155,7 +176,7 @@ and passes the row whatever the ring adds. The excess at another input level fol
 
 ### Device noise
 
-Every MOSFET and poly resistor of the extracted block, 187 devices, gets a current source
+Every MOSFET and poly resistor of the extracted block, 194 devices in the build of this tree, gets a current source
 across its drain and source or across its two ends (`cedil/benches/noise.py`). The levels
 come from the models at each device's operating point in the locked cycle.
 
@@ -169,7 +190,8 @@ come from the models at each device's operating point in the locked cycle.
    terminal current copied into one noiseless 1 ohm load. One `.noise` run at 1 and 10 MHz
    then reports each replica's own thermal and flicker densities.
 4. The white level is the total less the flicker at 10 MHz. For a MOSFET it is 4kT gamma
-   gm, and gamma comes out between 0.73 and 2.6 for the 120 devices with gm above 1 uS,
+   gm. In the bench's run of commit 33a02d3, with 187 devices, gamma came out between 0.73
+   and 2.6 for the 120 devices with gm above 1 uS,
    near 1.8 for the ring nfets and 0.8 to 1.0 for the pfets. The other 61 are dummies and
    switches that are off.
 5. The flicker is kept where it exceeds 1% of the white level at 1 MHz, with its slope
@@ -251,19 +273,29 @@ excess does not depend on it. Two scratch runs of an earlier variant that used t
 sources, so with other noise sequences, read the input at -120.0 and -119.0 dBc/Hz and the
 excess at 0.81 and 0.27 dB.
 
+The build of this tree, with closed core rings, four injector units and the sampled inputs,
+read -121.52, -115.19 and -119.59 dBc/Hz and an excess of 0.32 dB, with 194 sources, in a
+run of the bench on its extracted netlist before CI. The stronger injection follows the input
+more closely. The clean input there reads -176.3 dBc/Hz, 5 dB above the behavioural
+source's floor and still 55 dB below the input's level. The run took 729 CPU s, 318 of them
+for the tracking run and 368 for the device run.
+
 ![Phase noise at tt and 100 mV](figures/pnoise_tt_100mv.png)
 
 The plot is drawn by `doc/figures/plot_pnoise.py` from the bench's run folder. Within the
 band the output follows the input's image bin by bin within 3 dB, and the block's own noise
 lies 1.4 to 6.5 dB below that image. From 15 to 40 MHz it lies 7 to 12 dB below.
 
-## Duty cycle
+## Duty cycle and swing
 
-A passive mixer quad wants each LO line near half duty, which the specification leaves
-unstated. The project's own row lo_duty holds each of LOP and LON between 45% and 55% at
-all nine corners and both amplitudes. It is written in `signoff/wake-rx-400.toml` and not
-in the locked limits. It reads the `duty_pct` lines that the lock bench prints for its
-found code, so it adds no simulation run.
+A passive mixer quad wants each LO line near half duty and switching from rail to rail,
+in antiphase with the other, which the specification leaves unstated. The project's own
+row lo_duty holds each of LOP and LON between 45% and 55% at all nine corners and both
+amplitudes, and lo_swing holds each line's low level to at most 10% of VDDO and its high
+level to at least 90%, as four `rail_gap_pct` figures a run, each at most 10%. Both rows
+are written in `signoff/wake-rx-400.toml` and not in the locked limits. They read the lines
+that the lock bench prints for its found code, so they add no simulation run. Lines in
+phase are left to the lock test, under which they read unlocked.
 
 ## Figures
 
@@ -350,8 +382,14 @@ on the extracted block in scratch runs that are not committed, at tt, 0.1 V.
   Output buffer). Both lines now switch at every corner, the lock test judges each line,
   and lo_duty holds all eighteen points. LOP's duty still misses at ss_cold and sf_cold
   with 0.2 V, and lo_duty stays in `signoff/pending`.
-- A line that switches between 0.45 and 0.55 V passes the per-line count of crossings.
-  This is a listed miss in `tests/test_lock.py`.
+- A line that switched between 0.45 and 0.55 V passed the per-line count of crossings at
+  mid-supply. Each line's rise now has to pass a quarter and three quarters of VDDO
+  (section Lock test). The earlier test also read a stalled ring as locked. In the CI run of
+  commit 088eda9, with closed core rings and four injector units, sf_cold at 0.2 V read
+  locked at code 3 with LOP's low level at 0.31 V, a duty of 77.6% and a spur of -7.7 dBc.
+  The present test reads that code unlocked, and in a lock run of the same block before CI
+  the trim search went on to code 7, which locked with a spur of -30.3 dBc and a duty of
+  55.04%.
 - The lock time reaches 115 ns at ss_cold, 0.1 V and 100 ns at fs_hot, 0.1 V in the CI run of 4232787. The row is held at tt only.
 - The sizer's model puts VR 75 to 115 mV low at the sf corners, so its first codes there
   are one or two codes off and the search takes a second run.

@@ -14,7 +14,7 @@ Every nfet body is VSS and every pfet body is VDDC, in one n-well. The ring and 
 
 ## Injector margins and power-up
 
-The margin bench (`python3 -m cedil margins build/wake-rx-400`) checks at each of the nine corners that ring B's first-stage driver pulls B1 below the next stage's trip point while the PMOS pair pushes its quiescent current into B1. It also checks that ring A's driver lifts A1 above that trip point while the NMOS pair draws its current out of A1. VR, VBN and VBP come from a power-up transient of the whole block at the lowest trim code with the injection off, which gives the lowest VR. The rings are then cut open in a fixture of the same devices. Both margins must reach the bench's limit, and the power-up transient must leave A1 and B1 in antiphase. The table below is that command's output on the schematic netlist.
+The margin bench (`python3 -m cedil margins build/wake-rx-400`) checks at each of the nine corners that ring B's first-stage driver pulls B1 below the next stage's trip point while the PMOS pair pushes its quiescent current into B1. It also checks that ring A's driver lifts A1 above that trip point while the NMOS pair draws its current out of A1. VR, VBN and VBP come from a power-up transient of the whole block at the lowest trim code with the injection off, which gives the lowest VR. The rings are then cut open in a fixture of the same devices. Both margins must reach the bench's limit, and the power-up transient must leave A1 and B1 in antiphase. The table below is that command's output on the schematic netlist. The power-up run has since become the lock bench's run without injection, 130 ns long, with VR, VBN and VBP taken as its means over the last 16 input periods.
 
 | Corner | VR (V) | VBN (V) | VBP (V) | trip (V) | B1 low (V) | A1 high (V) | pull-down (V) | pull-up (V) | antiphase |
 |---|---|---|---|---|---|---|---|---|---|

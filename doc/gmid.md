@@ -20,7 +20,7 @@ BSIM4's `cgg` leaves out the gate overlap capacitances. The table's Cgg is there
 
 The VDS grid starts one step above zero, where the drain current vanishes and gm/ID has no value. Its 10 mV step, with the interpolation in log VDS described below, keeps lookups near zero VDS within the errors given there. Below 0.35 um the nfet's current does not fall steadily with length. In the tt table at VGS 0.7 V and VDS 0.6 V it drops by 20% from 0.15 to 0.18 um, rises to 0.21 um, dips at 0.25 um and peaks again at 0.3 um, with a kink at each model bin edge. The nfet's grid therefore holds every bin edge and steps by 10 nm up to 0.25 um.
 
-The sizer reads its devices at gate and drain voltages up to each supply, so the specification reader refuses a VDDC or VDDO above the top of the VGS and VDS grids. It takes that limit from `cedil.gmid.HIGHEST_SUPPLY`, which follows the grids.
+The sizer reads its devices at gate and drain voltages up to each supply, so the specification reader refuses a VDDC or VDDO above the top of the VGS and VDS grids. The grids reach `cedil.kit.HIGHEST_SUPPLY`, 1.2 V, and the reader takes its limit from there, so that it loads nothing of the tables.
 
 ## Files
 

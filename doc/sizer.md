@@ -19,7 +19,7 @@ The sizer works at tt for the laid-out block, so each ring node carries the wiri
 
 1. **Ring.** Each stage is drawn from devices of the tables' 2 um reference width (`m` of them in parallel), nfet at 0.15 um and pfet at the specification's 0.35 um. The pfet count balances the two devices' current at VGS = 0.75 VDDC. The nfet count is the smallest whose node capacitance, gate plus drain, reaches 1.5 times the smallest wiring estimate (`RING_SHARE`). The latches are a sixth of the ring (`LATCH_SHARE`).
 2. **Operating point.** VR is where the two rings draw what the DAC and the DC paths give them. A ring stage draws `RING_DRIVE` (0.6) of its driver's on-current at VGS = VR, and the frequency is the current over the charge per period, `RING_CHARGE_FACTOR` (1.34) times the six nodes' C VR. Node capacitance is the charge-averaged Cgg of the next stage and latch from the tables, drain capacitance of 0.71 fF/um (nfet) and 0.51 fF/um (pfet), the injectors and return legs on A1 and B1, the buffer's coupling capacitor in series with its gate on A3 and B3, and the wiring.
-3. **Injectors.** Each pair's current over one input period is read from the tables at the replica's bias, with the drain at its node's mean voltage. Only `INJECTOR_SATURATION` (0.3) of the rise of the mean and of the second harmonic counts, because the drain sits near ground for half of each output period. Following Section 2.1 of "A 17.8–34.8 GHz (64.6%) locking range current-reuse injection-locked frequency multiplier with dual injection technique", sin(alpha_max) = 2 gm,inj V_in / I_so, with gm,inj the pairs' mean second harmonic per volt, the factor 2 for the dual injection, and I_so the ring driver's mean on-current at VR. The range is 2 alpha_max / `RING_PHASE_SLOPE` (0.72), at most the doubler's 66.7%. The sizer takes the fewest NMOS units that reach 1.7 times the specified 15% at 100 mV (`DESIGN_MARGIN`), and stops earlier if 200 mV passes the Adler-type limit or if the VDDC current at tt and 200 mV passes the 250 uA budget.
+3. **Injectors.** Each pair's current over one input period is read from the tables at the replica's bias, with the drain at its node's mean voltage. Only `INJECTOR_SATURATION` (0.3) of the rise of the mean and of the second harmonic counts, because the drain sits near ground for half of each output period. Following Section 2.1 of "A 17.8–34.8 GHz (64.6%) locking range current-reuse injection-locked frequency multiplier with dual injection technique", sin(alpha_max) = 2 gm,inj V_in / I_so, with gm,inj the pairs' mean second harmonic per volt, the factor 2 for the dual injection, and I_so the ring driver's mean on-current at VR. The range is 2 alpha_max / `RING_PHASE_SLOPE` (0.72), at most `BAND_LIMIT` (42%, section Range at large injection). The sizer takes the fewest NMOS units that reach 1.7 times the specified 15% at 100 mV (`DESIGN_MARGIN`), and stops earlier if 200 mV passes the Adler-type limit or if the VDDC current at tt and 200 mV passes the 250 uA budget.
 4. **Return legs.** MDCA mirrors the reference diode and MDCB the NMOS replica, each in whole units, at the quiescent current of the pair that it serves.
 5. **DAC.** For each corner and amplitude the sizer finds the DAC width that puts the free-running centre at 400 MHz. Base and unit are set so that codes 0 to 7 span all eighteen, and where some base and unit allow it, so that every step lies within 60% of the smallest locking range at 100 mV (section Trim steps).
 6. **Buffers.** The second inverter slews the 35 fF LO load in a tenth of a period, and the first drives the second with a taper of about three.
@@ -144,16 +144,16 @@ in Lock and range benches of wake-rx-400, section Figures.
 | free-running, code 5 (MHz) | 836.6 | 768.5 | +9% |
 | free-running, code 6 (MHz) | 880.6 | 799.7 | +10% |
 | free-running, code 7 (MHz) | 918.1 | 829.2 | +11% |
-| 0.1 V, code 0, locking range (%) | 39.5 | 39.0 | +1% |
-| 0.1 V, code 0, band centre (MHz) | 489.8 | 418.6 | +17% |
-| 0.1 V, code 0, VDDC current (uA) | 156.7 | 152.8 | +3% |
+| 0.1 V, code 0, locking range (%) | 39.5 | 39.6 | -0% |
+| 0.1 V, code 0, band centre (MHz) | 489.8 | 435.3 | +13% |
+| 0.1 V, code 0, VDDC current (uA) | 156.7 | 152.6 | +3% |
 | 0.1 V, top code, VDDC current (uA) | 264.7 | 242.4 | +9% |
-| 0.1 V, code 0, lock time (ns) | 67.8 | 62.1 | +9% |
-| 0.2 V, code 0, locking range (%) | 66.7 | 34.5 | +93% |
-| 0.2 V, code 0, band centre (MHz) | 393.9 | 426.6 | -8% |
-| 0.2 V, code 0, VDDC current (uA) | 163.7 | 163.6 | +0% |
+| 0.1 V, code 0, lock time (ns) | 67.8 | 59.7 | +13% |
+| 0.2 V, code 0, locking range (%) | 42.0 | 29.2 | +44% |
+| 0.2 V, code 0, band centre (MHz) | 393.9 | 413.4 | -5% |
+| 0.2 V, code 0, VDDC current (uA) | 163.7 | 163.8 | -0% |
 | 0.2 V, top code, VDDC current (uA) | 278.8 | 257.5 | +8% |
-| 0.2 V, code 0, lock time (ns) | 65.5 | 65.6 | -0% |
+| 0.2 V, code 0, lock time (ns) | 69.5 | 62.9 | +11% |
 
 `tests/test_predictions.py` holds these in CI with the tolerances below, each tight enough to catch a factor of 2. It also builds the second specification and holds its free-running frequencies and its range at 100 mV.
 
@@ -166,6 +166,38 @@ in Lock and range benches of wake-rx-400, section Figures.
 | area, against the drawn outline | 30% | `test_area_against_the_drawn_outline` |
 
 The area estimate is the devices' footprints over a fill of 0.181, set from the layout of the sizer's first design. It gave 8,393 um2 for this design, and signoff measured 8,667 um2.
+
+## Range at large injection
+
+The Adler angle grows with the injection ratio, and at 200 mV that ratio is 0.76 on the schematic and 0.43 on the laid-out block, where the angle alone would reach the doubler's ceiling of 66.7%. The runs show instead that the band stops growing at about 100 mV. The table gives the schematic of this tree at tt and code 0, whose free-running frequency is 486.9 MHz, in scratch runs before CI of `cedil.benches.range.measure` to 0.5 MHz at the output, each started at 0.98, 0.95 or 0.9 of that frequency until the start locked.
+
+| Amplitude (V) | Band at the output (MHz) | Range | Low edge, from the free-running frequency | High edge |
+| --- | --- | --- | --- | --- |
+| 0.05 | 459.6 to 492.5 | 6.89% | -5.6% | +1.1% |
+| 0.1 | 349.3 to 500.7 | 35.61% | -28.3% | +2.8% |
+| 0.15 | 348.6 to 503.3 | 36.32% | -28.4% | +3.4% |
+| 0.2 | 353.1 to 473.4 | 29.12% | -27.5% | -2.8% |
+
+The band lies almost wholly below the free-running frequency, and past 100 mV its low edge stays near 0.72 of it. At 100 mV both edges fail by a phase slip, as the Adler model has it. At 200 mV neither does. In the comparison runs of the build with four injector units, under the earlier lock test, the runs below the low edge still held two crossings of LOP - LON in every input period with both phases held, but rings A and B had left antiphase. Above the high edge LOP crossed mid-supply only once an input period. Near the free-running frequency at 200 mV, A3 stops switching and LOP stays between 0.42 and 0.65 V, which the present lock test reads as unlocked (schematic, 486.9 MHz). The prediction test and `python3 -m cedil compare` therefore start their search at the predicted centre.
+
+The second specification behaves alike. Its schematic at code 0, free-running at 379.2 MHz, locked from 257.5 to 390.7 MHz at 100 mV (41.11%) and from 233.3 to 357.8 MHz at 200 mV (42.13%), in the same kind of run.
+
+No term of the circuit was found for where the rings fail, so the model stops the range at `BAND_LIMIT`, 42%, the wider of the second specification's two bands rounded down. The range is min(2 alpha_max / 0.72, 42%). The table holds the predictions of this tree against wake-rx-400's own runs.
+
+| Netlist | Amplitude | Predicted | Measured | Run |
+| --- | --- | --- | --- | --- |
+| schematic | 0.1 V | 39.45% | 39.6% | `python3 -m cedil compare build/wake-rx-400` on this tree before CI |
+| schematic | 0.2 V | 42.0% | 29.2% | the same |
+| extracted | 0.1 V | 32.84% | 20.32% | `python3 -m cedil bench range` on this tree's extracted netlist before CI |
+| extracted | 0.2 V | 42.0% | 33.70% | the same |
+
+On the schematic both amplitudes lie within the prediction test's 40% of the prediction, 0.2 V with four points to spare. The laid-out predictions run high, and the design margin covers that at 100 mV (section The design).
+
+Other candidates were looked at and not taken.
+
+- **Phase slope away from small angles.** Three first-order stages at 60 degrees each give a loop phase of 3 atan(sqrt(3) f / f0) minus pi. For the angle of 200 mV on the schematic, 0.86 rad, that band reaches from 0.55 to 2.4 times the free-running frequency, widening upwards, where the runs widen only downwards.
+- **The buffer's load on A3 and B3.** With the earlier 22 kOhm bias resistor the schematic locked over 52.7% at 200 mV (section Output buffer). The limit above holds at 100 mV as well, where the buffer's load is the same, so it was not modelled.
+- **The injectors' second harmonic and `INJECTOR_SATURATION`.** Neither was run against a transient in this change. At 100 mV the model holds the schematic within 1%, and at 200 mV the band is no longer set by the injection's strength.
 
 ## Lock time
 
@@ -244,17 +276,17 @@ With the wiring in place the model's frequencies fall within 7%, since its const
 
 ## Targets
 
-The figures on the extracted block are those of the lock and range benches in the CI run of commit 4232787 (Lock and range benches of wake-rx-400, Figures). Layout of wake-rx-400, Targets, gives the layout's own.
+The figures on the extracted block are those of the lock and range benches in the CI run of commit 088eda9, the first with closed core rings and four injector units, which was stopped during its phase-noise bench (Lock, range and phase-noise benches of wake-rx-400, Weaknesses found). Layout of wake-rx-400, Targets, gives the layout's own.
 
 | Target | Reached |
 | --- | --- |
-| locking range on the extracted netlist at tt and 100 mV, at least 15% | 16.49% at code 2 (359.1 to 423.6 MHz at the output), predicted 25.18% |
-| core current at the locking code at tt, at most 250 uA | 163.8 uA at 100 mV and 172.2 uA at 200 mV, both at code 2 |
-| spur at tt | -48.1 dBc at 100 mV and -39.5 dBc at 200 mV |
+| locking range on the extracted netlist at tt and 100 mV, at least 15% | 20.32% at code 2 (342.5 to 420.0 MHz at the output), predicted 32.84% |
+| core current at the locking code at tt, at most 250 uA | 183.8 uA at 100 mV (code 2) and 210.1 uA at 200 mV (code 3) |
+| spur at tt | -46.9 dBc at 100 mV and -38.6 dBc at 200 mV |
 | lock time at tt | 70 ns at 100 mV and 60 ns at 200 mV |
-| core area within 10,000 um2 | 7,328 um2 |
+| core area within 10,000 um2 | 7,299 um2 |
 
-The range meets the specification but falls short of the 18% that the compact layout aimed at. An earlier form of the layout, with the buffer capacitors' top plates on A3 and B3 and a DAC of 18 and 5 units, reached 18.34% at tt in the same bench, and LOP stopped switching at sf, -20 C and 200 mV (Design review findings, Review of the compact floorplan, finding 11). The model predicts 25.18%, half as much again as the bench.
+The range meets the specification with 5.3 points to spare. With three injector units and open core rings the CI run of commit 7b92d1e gave 16.49%, 163.8 uA and 172.2 uA. The fourth unit costs about 20 uA at 100 mV and 38 uA at 200 mV. An earlier form of the compact layout, with the buffer capacitors' top plates on A3 and B3 and a DAC of 18 and 5 units, reached 18.34% at tt in the same bench, and LOP stopped switching at sf, -20 C and 200 mV (Design review findings, Review of the compact floorplan, finding 11). The model predicts 32.84%, 1.6 times the bench.
 
 The earlier row layout reached 13.6% at 100 mV on the extracted netlist with an earlier sizing, and 13.05% in the CI run of 602855f. The compact layout roughly halved the wiring on each ring net, and the injection ratio and the range rose with it.
 
@@ -292,7 +324,7 @@ The limit is 60% of the 21.62% at fs_hot, 12.97%, and every corner's worst step 
 
 - **Lock time.** The model holds the design's schematic within 13% (section Lock time), but it leaves out two things whose errors offset in this design. It counts the NMOS pair alone, although the PMOS pair's bias follows VBN through the sink and comes up later. It also takes the charge model's sensitivity for the NMOS pair's shortfall. In scratch free-running runs of the schematic at code 0, 6 uA drawn from A1 moved the rings from 630.4 to 620.8 MHz (-1.5%), 6 uA pushed into B1 moved them to 637.9 MHz (+1.2%), and 6 uA drawn from VR to 612.1 MHz (-2.9%), where the charge model gives about 5%. With R5 to R8 at 5 um the NMOS side settles sooner, the PMOS side sets the end of the lock, and the model falls 18 to 19% short. With the bias settled before the injection starts, the Adler settling alone took 19.6 ns at 0.1 V and 11.0 ns at 0.2 V, where the model gives 9.1 and 3.5 ns. At 0.1 V that run's band reached from 265.0 to 321.1 MHz at the input, 19.2% against the 22.7% predicted, and the test's input of 305.4 MHz lay 44% of the half band above its centre, which slows the settling.
 - **Free-running frequency.** The model runs 6% to 11% fast on the schematic (section Predictions against ngspice), because its constants were set with wiring on each node. The band centre inherits the error.
-- **200 mV range.** The model gives the doubler's ceiling, 66.7%, at 200 mV, where the schematic of this tree locks over 34.5% (section Predictions against ngspice). The injection ratio there is 0.43 to 0.76, outside the small-angle regime in which the linear phase slope was set. Since the buffer's bias resistor became 114 kOhm (section Output buffer), the schematic's band at 200 mV lies outside the prediction test's 40% tolerance. The old 22 kOhm resistor, driven from the inverter's output, loaded A3 and B3 with a loss that widened the band, and the model has no term for it. The 200 mV case is a listed miss in `tests/test_predictions.py`.
+- **200 mV range.** The band limit is read from runs of the second specification and not derived from the circuit (section Range at large injection). The failures of the rings that set it, the loss of antiphase and a line that stops switching, are not modelled, so a design whose rings or latches differ much from these two may stop at another limit.
 - **PMOS pair.** Its second harmonic is about a quarter of the NMOS pair's, against finding 9 of the plan's review.
 - **Corners and mismatch.** The predictions are for tt only. The DAC's coverage of the other corners rests on the model, which was not checked there. The binary legs give unequal steps in frequency, and the lowest, which the fast corners use, breaks the plan's step rule at every corner (section Trim steps). The rule that some code lies within a third of the range of 400 MHz may therefore fail at ff.
 
@@ -330,7 +362,7 @@ laid-out current at the locking code just above the budget instead
 (`tests/cases/targets-budget-below-prediction.yaml`).
 
 The specification reader refuses a supply above the top of the tables' voltage grids, 1.2 V
-(`cedil.gmid.HIGHEST_SUPPLY`), naming `supplies.vddc` or `supplies.vddo`. All of these
+(`cedil.kit.HIGHEST_SUPPLY`), naming `supplies.vddc` or `supplies.vddo`. All of these
 checks are on the model. A block that passes them can still miss at sign-off, as the
 extracted range at 100 mV does in the section Targets.
 
@@ -360,7 +392,7 @@ Its lowest code gives the largest frequency error of either block, 24% of the si
 
 ## CI budget
 
-`make smoke` now runs the extracted netlist at the laid-out locking code, code 2. The block's netlist is larger than the first cut's, since every modelled transistor is drawn as fingers, and one 200 ns run at a 20 ps step took 458.7 CPU s in the CI run on eight cores and 511.3 CPU s in the run pinned to two, against 192.7 CPU s for the first cut.
+`make smoke` now runs the extracted netlist at the laid-out locking code, code 2. The block's netlist is larger than the first cut's, since every modelled transistor is drawn as fingers, and one 200 ns run at a 20 ps step took 458.7 CPU s in the CI run on eight cores and 511.3 CPU s in the run pinned to two, against 192.7 CPU s for the first cut. It has since become the lock bench's run, a 220 ns run at a 100 ps step with the same deck and lock test as the bench's.
 
 | Run | Commit | Wall time | Notes |
 | --- | --- | --- | --- |
