@@ -3,8 +3,15 @@
 Cedil is a Python sizing tool that derives analog blocks on the open SKY130 kit
 from a YAML specification. The first block is wake-rx-400, a ring-based
 injection-locked frequency doubler. It takes a 200 MHz differential injection
-and gives a 400 MHz LO to a mixer, from 1.0 V supplies, with a 3-bit current
-trim. Its specification is `specs/wake-rx-400.yaml`.
+and gives a 400 MHz LO to a mixer, from 1.0 V supplies. The block is specified
+at 1.0 V on VDDC and VDDO only. With both supplies 5% low it fails to lock at
+any trim code at ss, -20 C. A 3-bit current trim recentres the free-running
+frequency at each corner. A part's trim code must be found with the injection
+on, by a lock test of each code, as the lock bench's trim search does. The code
+whose free-running frequency lies nearest 400 MHz fails to lock at sf, -20 C
+with 200 mV and at ss, ff and sf, 85 C with 100 mV, and not every code that
+locks meets the spur limit. The specification's rows are held at the code that
+the search finds. The block's specification is `specs/wake-rx-400.yaml`.
 
 ## Requirements
 

@@ -94,10 +94,12 @@ harmonics of it. The spur is negative by nature, so signoff takes it as printed
 
 The search starts at the code that the sizer gives for the corner and amplitude
 (`first_codes` in `predicted.json`), the code whose DAC width lies nearest the width that
-the sizer's model needs there. Each trial is a whole lock run, so the run that locks is
-the final run and gives every figure. An unlocked run's output frequency, over its last
-50 ns, tells whether the ring runs fast or slow, and the next code is one step the other
-way. The DAC's current and the ring's frequency rise with the code, so an unlocked run
+the sizer's model needs there. The specification's rows are held at the code that this
+search finds. A code that locks further from the sizer's first code can exceed the spur
+limit. Each trial is a whole lock run, so the run that locks is the final run and gives
+every figure. An unlocked run's output frequency, over its last 50 ns, tells whether the
+ring runs fast or slow, and the next code is one step the other way.
+The DAC's current and the ring's frequency rise with the code, so an unlocked run
 with its rings in antiphase that runs slow rules out every lower code, and one that runs
 fast every higher code. A run within 0.5% of 400 MHz rules out neither side, because a
 ring that slips at the edge of its band can average to either side of the target. At sf,
@@ -112,6 +114,25 @@ empty value can pass. The search prints one line with each code's verdict, for e
 ```
 trim search at ss_hot, 0.1 V: code 4: phase drifts by 0.0130 of an output period, 361.20 MHz; ...
 ```
+
+Every code was run once in a scratch folder at all nine corners and both amplitudes, with
+the lock bench's deck on the extracted netlist of the block built at commit 3acb4de. The
+same deck with the injection off gave each code's free-running frequency. At four of the
+18 points the code nearest 400 MHz free-running does not lock, and the search finds one
+that does. The found codes are those of signoff's run of the lock bench on the same
+netlist.
+
+| Corner | Injection | Nearest code | Its free-running frequency | Codes that lock | Code found |
+| --- | --- | --- | --- | --- | --- |
+| sf, -20 C | 200 mV | 3 | 387.5 MHz | 4 to 7 | 7 |
+| ss, 85 C | 100 mV | 3 | 391.8 MHz | 4 and 5 | 4 |
+| ff, 85 C | 100 mV | 0 | 370.6 MHz | 1 | 1 |
+| sf, 85 C | 100 mV | 1 | 382.2 MHz | 2 | 2 |
+
+At fs, 85 C and 200 mV, code 2 locks with a fundamental spur of -12.5 dBc, which fails the
+spur limit, and code 3, the one found, gives -35.7 dBc. In the same scratch folder, VDDC
+and VDDO at 0.95 V at ss, -20 C left every code unlocked at both amplitudes, where at
+1.0 V codes 5 to 7 lock with 200 mV and codes 6 and 7 with 100 mV.
 
 A mismatch sample is one run of the bench with signoff's seed in the header. The header is
 the same in every run of the sample, so each trial of its search sees the same devices. An
