@@ -98,8 +98,10 @@ the sizer's model needs there. The specification's rows are held at the code tha
 search finds. A code that locks further from the sizer's first code can exceed the spur
 limit. Each trial is a whole lock run, so the run that locks is the final run and gives
 every figure. An unlocked run's output frequency, over its last 50 ns, tells whether the
-ring runs fast or slow, and the next code is one step the other way.
-The DAC's current and the ring's frequency rise with the code, so an unlocked run
+ring runs fast or slow. The next code is the one that the sizer's predicted frequencies of
+the codes, scaled to that reading, put nearest 400 MHz. Where the run's rings are not in
+antiphase or its output is silent, the walk takes one step instead, upward for a silent
+output. The DAC's current and the ring's frequency rise with the code, so an unlocked run
 with its rings in antiphase that runs slow rules out every lower code, and one that runs
 fast every higher code. A run within 0.5% of 400 MHz rules out neither side, because a
 ring that slips at the edge of its band can average to either side of the target. At sf,
@@ -120,7 +122,9 @@ the lock bench's deck on the extracted netlist of the block built at commit 3acb
 same deck with the injection off gave each code's free-running frequency. At four of the
 18 points the code nearest 400 MHz free-running does not lock, and the search finds one
 that does. The found codes are those of signoff's run of the lock bench on the same
-netlist.
+netlist. At sf, -20 C and 200 mV, code 3's ring ran at 399.7 MHz while LOP stayed above
+0.3 V, so LOP - LON read 200.0 MHz, and the scaled jump went to code 7, past codes 4 to 6,
+which lock.
 
 | Corner | Injection | Nearest code | Its free-running frequency | Codes that lock | Code found |
 | --- | --- | --- | --- | --- | --- |
